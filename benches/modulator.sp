@@ -36,7 +36,42 @@ rinn    inn_source inn 500
 xdut    vdd 0 clk rstb inp inn vrefp vrefn dout harsigma
 cdout   dout 0 10f
 
-.options num_threads=1 rshunt=1e12 pivrel=1e-2
+* time-step breakpoints through the clockgen cascade
+* Every clock edge sets off a chain of gates in clockgen and the comparator
+* strobe, with no breakpoint of its own. A Newton step that spans the chain
+* can fail, and with the kit's OSDI devices the retry starts from the failed
+* iterate, so the run stops. Breakpoints every 0.25 ns for 3 ns, then every
+* 0.5 ns up to 10 ns after each edge, hold the step short there. These
+* sources drive only their own resistors.
+vbreak0  break0  0 pulse(0 1 {clkstart + 0} 0.25n 0.25n {period / 2 - 0.25n} {period})
+vbreak1  break1  0 pulse(0 1 {clkstart + 0.5n} 0.25n 0.25n {period / 2 - 0.25n} {period})
+vbreak2  break2  0 pulse(0 1 {clkstart + 1n} 0.25n 0.25n {period / 2 - 0.25n} {period})
+vbreak3  break3  0 pulse(0 1 {clkstart + 1.5n} 0.25n 0.25n {period / 2 - 0.25n} {period})
+vbreak4  break4  0 pulse(0 1 {clkstart + 2n} 0.25n 0.25n {period / 2 - 0.25n} {period})
+vbreak5  break5  0 pulse(0 1 {clkstart + 2.5n} 0.25n 0.25n {period / 2 - 0.25n} {period})
+vbreak6  break6  0 pulse(0 1 {clkstart + 3n} 0.5n 0.5n {period / 2 - 0.5n} {period})
+vbreak7  break7  0 pulse(0 1 {clkstart + 4n} 0.5n 0.5n {period / 2 - 0.5n} {period})
+vbreak8  break8  0 pulse(0 1 {clkstart + 5n} 0.5n 0.5n {period / 2 - 0.5n} {period})
+vbreak9  break9  0 pulse(0 1 {clkstart + 6n} 0.5n 0.5n {period / 2 - 0.5n} {period})
+vbreak10 break10 0 pulse(0 1 {clkstart + 7n} 0.5n 0.5n {period / 2 - 0.5n} {period})
+vbreak11 break11 0 pulse(0 1 {clkstart + 8n} 0.5n 0.5n {period / 2 - 0.5n} {period})
+vbreak12 break12 0 pulse(0 1 {clkstart + 9n} 0.5n 0.5n {period / 2 - 0.5n} {period})
+rbreak0  break0  0 1meg
+rbreak1  break1  0 1meg
+rbreak2  break2  0 1meg
+rbreak3  break3  0 1meg
+rbreak4  break4  0 1meg
+rbreak5  break5  0 1meg
+rbreak6  break6  0 1meg
+rbreak7  break7  0 1meg
+rbreak8  break8  0 1meg
+rbreak9  break9  0 1meg
+rbreak10 break10 0 1meg
+rbreak11 break11 0 1meg
+rbreak12 break12 0 1meg
+
+* reltol = 1e-4 keeps the truncation-error step short while the gates switch
+.options num_threads=1 rshunt=1e12 pivrel=1e-2 reltol=1e-4
 
 .control
 save clk dout xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.rst i(vsupply) vdd

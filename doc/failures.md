@@ -37,7 +37,7 @@ was seen, its cause and the fix that was taken. All runs are on schematics.
 | 3.1 | First pole bench would have taken over an hour per tolerance run | Two whole channels at reltol = 2e-5, and the generator's fast internal edges, cut the time step | One channel whose local paths a bench multiplexer turns on after 32 cycles; phases from bench sources with the generator's tt edges, delays and gaps; base tolerances at reltol = 1e-4 with a halved acceptance run |
 | 3.2 | With 44 cycles at reltol = 1e-4, halving the tolerances moved the bare c1 by 4.2e-6, over the 2e-6 acceptance | Too few transitions for the fit against the solver error | 64 cycles; the move is now below 3e-7 |
 | 3.3 | The second pole came out at 1.0001 at tt and 1.0003 at -40 C, 1.32 V | The T-network of lpcaps2 was solved from a plan estimate of the leakage (3.5e-4), and the circuit's path gain runs 1.5 to 1.9 times above the capacitor ratio | Local paths solved again from the fits at every corner and at -40 C, 1.32 V, with the path gain scaled by the largest measured ratio (a shunt of 520 units for lpcaps2). c2 then reached 1.000013 at ff_hot and up to 1.00008 at -40 C, 1.32 V, because k2 fell far less than the ratio; not fixed yet |
-| 3.4 | Whole-modulator transient stopped with "Timestep too small" at the supply node, always 5 ns to 6 ns after a CLK rise, anywhere from 2.5 us to 27 us | Newton iteration failed while clockgen switched toward PH1. reltol = 1e-4, a larger gmin, looser abstol and vntol, trapezoidal integration, gear of order 1, KLU, more iterations per time point, cshunt, ideal resistors in clockgen and MIMs without their series resistor each still failed somewhere | Not fixed. pivrel = 1e-2 (stricter pivoting in the sparse solver) with a 1 Tohm shunt on every node (rshunt) and a 1 nF bypass on the bench supply carry the tt run through all 61.6 us, but ss_cold, ff_hot and the four mismatch samples still stop. With trtol = 1 added, runs outside the sign-off completed at tt and at ss_cold (bitstream mean error 0.78 % FS, swings 0.345 V and 0.239 V) but stopped at 2.7 us at ff_hot, so it is not taken into the deck |
+| 3.4 | Whole-modulator transient stopped with "Timestep too small" at the supply node at ss_cold, ff_hot and in the mismatch samples, 2.5 us to 40 us into the run | Two effects together. (1) A clock edge sets off a chain of gates (the CLK input inverter, the NAND of the non-overlap latch, three driver stages, then the comparator strobe) whose edges are no simulator breakpoints, so a single step of up to 1 ns can span the whole chain, and its Newton iteration fails. Of 18 stops recorded without breakpoints, 13 fell 4.3 ns to 7.2 ns after a CLK rise (PH1 rising), 4 within 0.5 ns of a CLK fall and 1 at 6 ns after a CLK fall (PH2 rising). (2) With `set ngdebug` in the deck every retry reports "non-convergence, node vdd is nan": the kit's devices are OSDI models, and ngspice's OSDI load (as read in its source, src/osdi/osdiload.c with src/maths/ni/niiter.c) evaluates them at the previous Newton iterate, not at a prediction from the accepted states as the built-in models do, so the retry after a failed step starts from the failed iterate and no shorter step recovers. The Sparse and KLU solvers stopped at the same instant (11.6624 us at ss_cold), so the matrix solver is not the cause. Ideal resistors for every rppd, reltol = 1e-4, pivrel = 0.5, chgtol = 1e-16 and a maximum step of 0.5 ns each moved the stop, but each left the ss_cold or the ff_hot deck stopping | The modulator deck adds time-step breakpoints through the cascade, every 0.25 ns for the first 3 ns and every 0.5 ns up to 10 ns after each CLK edge, from bench pulse sources that drive only their own resistors, and sets reltol = 1e-4. Breakpoints alone ran ss_cold, tt, a tt mismatch sample and an ss mismatch sample to the end but stopped at ff_hot (17.5 us). With reltol = 1e-4 as well, ff_hot and two ff mismatch samples ran to the end (about 1420 s each); with trtol = 1 instead, the ff decks ran through but ss_cold stopped at 4.2 us. The design is unchanged. With breakpoints alone the tt figures equal those of the earlier deck to the printed digit, and the tighter reltol moves the tt bitstream by one bit (mean error 0.78 % FS) |
 | 3.5 | Nodes inside the dac's NAND and NOR stacks reached 1.38 V and -0.18 V | The stack nodes floated while D changed in PH1 and were pumped past the rails through the gate overlap | Decode rebuilt as transmission gates that pass PH2D or PH2DB under D and DB, with a pull device that holds each switch off; no node of the decode floats |
 | 3.6 | At ss_cold, halving the tolerances moved the bare c1 by 4.4e-6, and at ss, -40 C, 1.32 V the bare c2 by 3.7e-6, both over 2e-6 | At the ss process the bare integrators' transitions after large steps leave fit residuals of up to a few tenths of a millivolt, which the linear model cannot hold and which move with the tolerance | Not fixed. The pole bench prints no bare fit that fails acceptance, and the solver takes each stage only from corners with an accepted fit |
 | 3.7 | The output common mode of integ1 crept from 0.48 V to 0.60 V over about ten cycles after the reset release | Not isolated; the common mode settles once the clock has run for about ten cycles out of reset | The pole bench releases reset 12 cycles before the first fitted cycle, with the input at the selected reference so that both states stay near zero |
