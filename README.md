@@ -165,10 +165,10 @@ ota1's cascode bias, and the ota bench must then miss `ota1_dc_gain`.
 Each bench's run time below was read from its run folders (deck written to
 log closed) in the `signoff run` of `.ci/run` on a fresh clone of this tree
 with an empty HOME, with eight runs sharing the eight cores of the CI host.
-That run started the fault and the pole runs at -40 C, 1.32 V last, and the
-pole row counts the one still running at the time of reading at its time
-so far. Every modulator run now converts to the end, so the whole of
-`.ci/run` takes well over the 150 CPU-minutes that a 2-core host allows
+The pole row was read while its last run, at ff_hot, -40 C, 1.32 V, was
+still going, so it counts that run at its time so far. The whole of `.ci/run` took 57 minutes and 396 CPU-minutes and
+ended `SIGNOFF OPEN` with exit 0. Every modulator run now converts to the
+end, so CI is well over the 150 CPU-minutes that a 2-core host allows
 (listed in `signoff/pending` as ci_cpu_time).
 
 | Bench | Runs | Longest run (s) | All runs (s) |
