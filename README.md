@@ -19,7 +19,8 @@ The block diagram is drawn by `scripts/block_diagram.py`.
 The modulator rows below come from `signoff run signoff/harsigma.toml`
 (signoff 1.6c) in `.ci/run` on a fresh clone of this tree. The other rows
 come from the previous such run, on the same circuits and benches, which
-this tree has not changed. All are on schematics with estimated wire loads. Each
+this tree has not changed; the worst figure of each of those rows in this
+run's report equals the worst cell of its row here. All are on schematics with estimated wire loads. Each
 cell gives the worst value at that corner; "-" means the row is not run
 there. The mismatch rows run 8 (pole) or 4 (modulator) fixed-seed samples at
 tt. Rows marked pending stand in `signoff/pending` with their reason.
