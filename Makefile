@@ -9,7 +9,7 @@ PYTHON   ?= python3
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists fits lpcaps stimulus sim test check clean
+.PHONY: all netlists fits lpcaps stimulus sim crossings test check clean
 
 all: netlists
 
@@ -46,6 +46,13 @@ stimulus:
 
 sim: netlists
 	signoff sim signoff/harsigma.toml modulator --corner tt
+
+# every bench once at the four crossing corners; hours of CPU, never in CI
+CROSSINGS := ss_cold_low,ff_hot_low,ss_cold_bcs,ff_hot_wcs
+BENCHES   := ota cmfb settle pole startup clockgen comparator dac modulator
+crossings: netlists
+	signoff sim signoff/extra/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 \
+	    --out build/signoff/crossings | tee build/crossings.txt
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -5,19 +5,14 @@ harsigma ota bench, loop gain and DC gain of both OTAs
 
 .param vinj  = 1
 .param iinj  = 0
-.param swing = 0.45
+.param swing1 = 0.45
+.param swing2 = 0.30
 
 * ----------------------------------------------------------------------------
 * Bench references
 * ----------------------------------------------------------------------------
 
 vdd     vdd       0  {vdd}
-vcmx    cmx_src   0  {vdd / 4}
-rcmx    cmx_src   vcmx 1k
-ccmx    vcmx      0  5p
-vcmo    cmo_src   0  {vdd / 2}
-rcmo    cmo_src   vcmo 1k
-ccmo    vcmo      0  5p
 vref    ref_src   0  0.6
 
 * static phases
@@ -28,9 +23,13 @@ vlow    low       0  0
 * First OTA in its integrator
 * ----------------------------------------------------------------------------
 
-.subckt loop1 vdd vcmx vcmo ref ph1 ph1b ph2 ph2b target=0
+.subckt loop1 vdd ref ph1 ph1b ph2 ph2b target=0
 xota    sp sn xp xn cmc vbcm ibias vdd 0 ota1
-bref    ibias 0 i = 10u * tanh(v(ibias) / 50m)
+vbias   ibias ibias_block 0
+
+* own bias block, its second output into a copy of the OTA's bias diode
+xbias   ibias_block ibias2 vcmx vcmo vdd rst rstn vdd 0 bias
+xload   ibias2 ibias2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 
 * Middlebrook probes, differential
 vprobep yp xp dc 0 ac {vinj}
@@ -90,15 +89,24 @@ ccm     cmc 0 1
 .nodeset v(cmc)={vdd-0.57} v(vbcm)={vdd-0.57} v(ibias)={vdd-0.62} v(xota.tail)={vdd-0.3}
 .nodeset v(xota.foldp)=0.29 v(xota.foldn)=0.29 v(xota.gcp)=0.7 v(xota.gcn)=0.7
 .nodeset v(xota.srcp)={vdd-0.29} v(xota.srcn)={vdd-0.29} v(xota.vbn)=0.33 v(xota.vbpc)=0.33
+* bias block guesses, taken from its start-up settled state
+.nodeset v(xbias.n1)=0.57 v(xbias.pg)={vdd-0.56} v(xbias.y)=0.27 v(xbias.rs)=0.38 v(xbias.d1)=0.27 v(xbias.d2)=0.27
+.nodeset v(xbias.st)=0 v(xbias.det)={vdd-0.06} v(xbias.rd)=0.41 v(xbias.dx)={vdd-0.58} v(xbias.detb)=0.41
+.nodeset v(xbias.detc)={vdd} v(xbias.detd)=0 v(xbias.np)={vdd} v(xbias.good)={vdd} v(xbias.rstx)=0 v(xbias.ns)=0
+.nodeset v(rst)=0 v(rstn)={vdd} v(xbias.vt)={0.75*vdd} v(vcmo)={vdd/2} v(vcmx)={vdd/4} v(ibias2)={vdd-0.6}
 .ends loop1
 
 * ----------------------------------------------------------------------------
 * Second OTA in its integrator
 * ----------------------------------------------------------------------------
 
-.subckt loop2 vdd vcmx vcmo ref ph1 ph1b ph2 ph2b target=0
+.subckt loop2 vdd ref ph1 ph1b ph2 ph2b target=0
 xota    sp sn xp xn cmc vbcm ibias vdd 0 ota2
-bref    ibias 0 i = 10u * tanh(v(ibias) / 50m)
+vbias   ibias ibias_block 0
+
+* own bias block, its first output into a copy of the OTA's bias diode
+xbias   ibias1 ibias_block vcmx vcmo vdd rst rstn vdd 0 bias
+xload   ibias1 ibias1 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 
 vprobep yp xp dc 0 ac {vinj}
 vproben yn xn dc 0 ac {vinj} 180
@@ -142,6 +150,11 @@ ccm     cmc 0 1
 .nodeset v(cmc)={vdd-0.52} v(vbcm)={vdd-0.52} v(ibias)={vdd-0.58} v(xota.tail)={vdd-0.43}
 .nodeset v(xota.foldp)=0.34 v(xota.foldn)=0.34 v(xota.gcp)=0.73 v(xota.gcn)=0.73
 .nodeset v(xota.srcp)={vdd-0.26} v(xota.srcn)={vdd-0.26} v(xota.vbn)=0.3 v(xota.vbpc)=0.4
+* bias block guesses, taken from its start-up settled state
+.nodeset v(xbias.n1)=0.57 v(xbias.pg)={vdd-0.56} v(xbias.y)=0.27 v(xbias.rs)=0.38 v(xbias.d1)=0.27 v(xbias.d2)=0.27
+.nodeset v(xbias.st)=0 v(xbias.det)={vdd-0.06} v(xbias.rd)=0.41 v(xbias.dx)={vdd-0.58} v(xbias.detb)=0.41
+.nodeset v(xbias.detc)={vdd} v(xbias.detd)=0 v(xbias.np)={vdd} v(xbias.good)={vdd} v(xbias.rstx)=0 v(xbias.ns)=0
+.nodeset v(rst)=0 v(rstn)={vdd} v(xbias.vt)={0.75*vdd} v(vcmo)={vdd/2} v(vcmx)={vdd/4} v(ibias1)={vdd-0.6}
 .ends loop2
 
 * ----------------------------------------------------------------------------
@@ -149,12 +162,12 @@ ccm     cmc 0 1
 * ----------------------------------------------------------------------------
 
 * integrating phase (PH2), transfer phase (PH1), and PH2 at the output swing
-x1ph2   vdd vcmx vcmo ref_src low  high high low  loop1
-x1ph1   vdd vcmx vcmo ref_src high low  low  high loop1
-x1swing vdd vcmx vcmo ref_src low  high high low  loop1 target={swing}
-x2ph2   vdd vcmx vcmo ref_src low  high high low  loop2
-x2ph1   vdd vcmx vcmo ref_src high low  low  high loop2
-x2swing vdd vcmx vcmo ref_src low  high high low  loop2 target={swing}
+x1ph2   vdd ref_src low  high high low  loop1
+x1ph1   vdd ref_src high low  low  high loop1
+x1swing vdd ref_src low  high high low  loop1 target={swing1}
+x2ph2   vdd ref_src low  high high low  loop2
+x2ph1   vdd ref_src high low  low  high loop2
+x2swing vdd ref_src low  high high low  loop2 target={swing2}
 
 .options num_threads=1 method=gear reltol=1e-4 itl1=500
 
@@ -166,6 +179,11 @@ set wr_singlescale
 set wr_vecnames
 
 op
+let ota1_swing_v = v(x1swing.xp) - v(x1swing.xn)
+let ota2_swing_v = v(x2swing.xp) - v(x2swing.xn)
+let ota1_bias_ua = 1e6 * i(v.x1ph2.vbias)
+let ota2_bias_ua = 1e6 * i(v.x2ph2.vbias)
+print ota1_swing_v ota2_swing_v ota1_bias_ua ota2_bias_ua
 wrdata operating.txt v(x1swing.xp) v(x1swing.xn) v(x2swing.xp) v(x2swing.xn)
 + v(x1ph2.xp) v(x1ph2.xn) v(x2ph2.xp) v(x2ph2.xn) v(x1ph2.cmc) v(x1ph2.vbcm) v(x2ph2.cmc) v(x2ph2.vbcm)
 

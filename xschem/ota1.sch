@@ -53,18 +53,18 @@ C {lab_pin.sym} 580 260 0 0 {name=l30 lab=GCN}
 C {lab_pin.sym} 620 290 0 1 {name=l31 lab=FOLDN}
 C {lab_pin.sym} 620 260 0 1 {name=l32 lab=VSS}
 T {20u/0.5u: fast folding node, gm about 1 mS} 640 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 260 0 0 {name=MNAUXP l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 260 0 0 {name=MNAUXP l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 230 0 1 {name=l33 lab=GCP}
-C {lab_pin.sym} 980 260 0 0 {name=l34 lab=FOLDP}
+C {lab_pin.sym} 980 260 0 0 {name=l34 lab=LSP}
 C {lab_pin.sym} 1020 290 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1020 260 0 1 {name=l36 lab=VSS}
-T {5u/1u: booster, its Vgs holds the folding node above Vds,sat of the sink} 1040 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 260 0 0 {name=MNAUXN l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.5u/4u: booster in strong inversion, its Vgs less the shifter's Vsg sets the folding node} 1040 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 260 0 0 {name=MNAUXN l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 230 0 1 {name=l37 lab=GCN}
-C {lab_pin.sym} 1380 260 0 0 {name=l38 lab=FOLDN}
+C {lab_pin.sym} 1380 260 0 0 {name=l38 lab=LSN}
 C {lab_pin.sym} 1420 290 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1420 260 0 1 {name=l40 lab=VSS}
-T {5u/1u: booster, its Vgs holds the folding node above Vds,sat of the sink} 1440 180 0 0 0.2 0.2 {}
+T {0.5u/4u: booster in strong inversion, its Vgs less the shifter's Vsg sets the folding node} 1440 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 260 0 0 {name=MPAUXP l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 230 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 1780 260 0 0 {name=l42 lab=IBIAS}
@@ -77,18 +77,18 @@ C {lab_pin.sym} 2180 260 0 0 {name=l46 lab=IBIAS}
 C {lab_pin.sym} 2220 290 0 1 {name=l47 lab=GCN}
 C {lab_pin.sym} 2220 260 0 1 {name=l48 lab=VDD}
 T {1u/1u: 2.5 uA load of the booster} 2240 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 520 0 0 {name=MPCASP l=1u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 520 0 0 {name=MPCASP l=1u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 490 0 1 {name=l49 lab=SRCP}
 C {lab_pin.sym} 180 520 0 0 {name=l50 lab=VBPC}
 C {lab_pin.sym} 220 550 0 1 {name=l51 lab=OUTP}
 C {lab_pin.sym} 220 520 0 1 {name=l52 lab=VDD}
-T {80u/1u: weak inversion, low Vsd,sat and high gm*ro} 240 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 520 0 0 {name=MPCASN l=1u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {160u/1u: weak inversion, Vsd,sat low enough for the full output swing} 240 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 520 0 0 {name=MPCASN l=1u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 490 0 1 {name=l53 lab=SRCN}
 C {lab_pin.sym} 580 520 0 0 {name=l54 lab=VBPC}
 C {lab_pin.sym} 620 550 0 1 {name=l55 lab=OUTN}
 C {lab_pin.sym} 620 520 0 1 {name=l56 lab=VDD}
-T {80u/1u: weak inversion, low Vsd,sat and high gm*ro} 640 440 0 0 0.2 0.2 {}
+T {160u/1u: weak inversion, Vsd,sat low enough for the full output swing} 640 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 520 0 0 {name=MPSRCP l=2u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 490 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 980 520 0 0 {name=l58 lab=CMC}
@@ -119,12 +119,12 @@ C {lab_pin.sym} 180 780 0 0 {name=l74 lab=VBN}
 C {lab_pin.sym} 220 810 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 220 780 0 1 {name=l76 lab=VSS}
 T {6u/2u: 5 uA bias leg from VBN} 240 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 780 0 0 {name=MPBPC l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 780 0 0 {name=MPBPC l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 750 0 1 {name=l77 lab=VDD}
 C {lab_pin.sym} 580 780 0 0 {name=l78 lab=VBPC}
 C {lab_pin.sym} 620 810 0 1 {name=l79 lab=VBPC}
 C {lab_pin.sym} 620 780 0 1 {name=l80 lab=VDD}
-T {1u/2u: Vsg puts SRC 0.3 V below VDD, so MPSRC stays saturated} 640 700 0 0 0.2 0.2 {}
+T {2u/2u: Vsg puts SRC about 0.25 V below VDD, so MPSRC stays saturated} 640 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 780 0 0 {name=MNBCM l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 750 0 1 {name=l81 lab=VBCM}
 C {lab_pin.sym} 980 780 0 0 {name=l82 lab=VBN}
@@ -137,8 +137,33 @@ C {lab_pin.sym} 1380 780 0 0 {name=l86 lab=VBCM}
 C {lab_pin.sym} 1420 810 0 1 {name=l87 lab=VBCM}
 C {lab_pin.sym} 1420 780 0 1 {name=l88 lab=VDD}
 T {8u/2u at 5 uA: wider than MPSRC over 11 to cancel the Vds error of the sink mirror} 1440 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 780 0 0 {name=MPLSP l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 750 0 1 {name=l89 lab=LSP}
+C {lab_pin.sym} 1780 780 0 0 {name=l90 lab=FOLDP}
+C {lab_pin.sym} 1820 810 0 1 {name=l91 lab=VSS}
+C {lab_pin.sym} 1820 780 0 1 {name=l92 lab=LSP}
+T {20u/0.5u: level shifter in weak inversion, well on its source} 1840 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 780 0 0 {name=MPLSN l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 750 0 1 {name=l93 lab=LSN}
+C {lab_pin.sym} 2180 780 0 0 {name=l94 lab=FOLDN}
+C {lab_pin.sym} 2220 810 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 2220 780 0 1 {name=l96 lab=LSN}
+T {20u/0.5u: level shifter in weak inversion, well on its source} 2240 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1040 0 0 {name=MPLBP l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1010 0 1 {name=l97 lab=VDD}
+C {lab_pin.sym} 180 1040 0 0 {name=l98 lab=IBIAS}
+C {lab_pin.sym} 220 1070 0 1 {name=l99 lab=LSP}
+C {lab_pin.sym} 220 1040 0 1 {name=l100 lab=VDD}
+T {1u/1u: 2.5 uA into the level shifter} 240 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1040 0 0 {name=MPLBN l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1010 0 1 {name=l101 lab=VDD}
+C {lab_pin.sym} 580 1040 0 0 {name=l102 lab=IBIAS}
+C {lab_pin.sym} 620 1070 0 1 {name=l103 lab=LSN}
+C {lab_pin.sym} 620 1040 0 1 {name=l104 lab=VDD}
+T {1u/1u: 2.5 uA into the level shifter} 640 960 0 0 0.2 0.2 {}
 T {PMOS-input folded cascode. The NMOS cascodes are regulated by common-source boosters (MNAUX),
-because an lv NMOS gives a gm*ro of only 20 to 30. The booster Vgs sets the folding node.
+because an lv NMOS gives a gm*ro of only 20 to 30. A PMOS follower on its own well shifts the folding node
+up into each booster gate, so the folding node sits near 0.2 V at every corner.
 VBCM is the CMC level that carries the design branch current, and is the reference of the SC CMFB.} -200 -420 0 0 0.25 0.25 {}
 C {ipin.sym} -180 -350 0 0 {name=p1 lab=INP}
 C {ipin.sym} -180 -330 0 0 {name=p2 lab=INN}

@@ -16,7 +16,7 @@ was seen, its cause and the fix that was taken. All runs are on schematics.
 | 1.7 | Common-mode residual of ota1 1.5 %, then 1.13 % at ff_hot | Too little SC coupling onto the large CMC gate | CC 200 fF and CS 300 fF in cmfb1 |
 | 1.8 | ota bench operating point off (summing nodes at 0.53 V, output common mode 19 mV off) | Gate and switch leakage across bench DC paths of 10 Gohm and 1 Gohm | Bench DC paths cut to 100 Mohm and 1 Mohm |
 | 1.9 | ota bench operating point reached only by gmin stepping, which the bench must reject | Plain Newton iteration from a zero start does not find the boosted cascodes' bias | Operating-point guesses (.nodeset, tracking VDD and the swing target) in each bench loop; every corner then converges without stepping |
-| 1.10 | With the output at +/-0.225 V per side at ss_cold, the gain is 43.3 dB (ota1) and 58.0 dB (ota2), against the 60 dB that the plan asks over the state swing | The booster's gate-source voltage (about 0.3 V cold) holds the folding node high, so the NMOS cascode leaves saturation near 0.345 V; on the high side the PMOS source and cascode need about 0.38 V against 0.345 V | Not fixed. A differential booster with its own reference, or a booster input of lower threshold, is the likely remedy |
+| 1.10 | With the output at +/-0.225 V per side at ss_cold, the gain is 43.3 dB (ota1) and 58.0 dB (ota2), against the 60 dB that the plan asks over the state swing | The booster's gate-source voltage (0.33 V at ss_cold, 0.17 V at ff_hot) sets the folding node, so the NMOS cascode leaves saturation near 0.39 V at ss_cold. At tt the PMOS cascode left saturation first, because VBPC gave the PMOS source 0.32 V against a saturation voltage of 0.19 V | In ota1 a PMOS follower on its own well (MPLS, 2.5 uA from MPLB) shifts the folding node up into a long booster device (0.5 um / 4 um), so the folding node sits at 0.14 V to 0.26 V over the corners. MPCAS is doubled to 160 um and MPBPC widened to 3 um, so the source keeps about 0.22 V. ota1 then holds 62.6 dB at 0.45 V differential at every corner. ota2 is left as it was, since its state swing stays below 0.25 V and it holds 65.0 dB at 0.30 V |
 
 ## 2. Bias, clocks, comparator and dac
 
