@@ -53,18 +53,18 @@ C {lab_pin.sym} 580 260 0 0 {name=l30 lab=GCN}
 C {lab_pin.sym} 620 290 0 1 {name=l31 lab=FOLDN}
 C {lab_pin.sym} 620 260 0 1 {name=l32 lab=VSS}
 T {20u/0.5u: fast folding node, gm about 1 mS} 640 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 260 0 0 {name=MNAUXP l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 260 0 0 {name=MNAUXP l=3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 230 0 1 {name=l33 lab=GCP}
 C {lab_pin.sym} 980 260 0 0 {name=l34 lab=LSP}
 C {lab_pin.sym} 1020 290 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1020 260 0 1 {name=l36 lab=VSS}
-T {0.5u/4u: booster in strong inversion, its Vgs less the shifter's Vsg sets the folding node} 1040 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 260 0 0 {name=MNAUXN l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.5u/3u: booster in strong inversion, its Vgs less the shifter's Vsg sets the folding node} 1040 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 260 0 0 {name=MNAUXN l=3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 230 0 1 {name=l37 lab=GCN}
 C {lab_pin.sym} 1380 260 0 0 {name=l38 lab=LSN}
 C {lab_pin.sym} 1420 290 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1420 260 0 1 {name=l40 lab=VSS}
-T {0.5u/4u: booster in strong inversion, its Vgs less the shifter's Vsg sets the folding node} 1440 180 0 0 0.2 0.2 {}
+T {0.5u/3u: booster in strong inversion, its Vgs less the shifter's Vsg sets the folding node} 1440 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 260 0 0 {name=MPAUXP l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 230 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 1780 260 0 0 {name=l42 lab=IBIAS}
