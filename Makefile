@@ -9,7 +9,7 @@ PYTHON   ?= python3
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists fits lpcaps stimulus sim test check clean
+.PHONY: all netlists fixtures layout fits lpcaps stimulus sim test check clean
 
 all: netlists
 
@@ -25,6 +25,28 @@ build/netlists/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc \
 	    --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# Subcircuit netlists that a bench of a drawn block includes by itself, with
+# the .subckt line that xschem drops from a top-level netlist.
+FIXTURES := $(LEAVES:%=build/fixtures/%.spice)
+
+fixtures: $(FIXTURES)
+
+build/fixtures/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+layout: build/gds/integ1.gds
+
+build/gds/integ1.gds: layout/integ1.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -b -r $< -rd out=$(@D)
 
 # ----------------------------------------------------------------------------
 # Generated sources
@@ -50,7 +72,7 @@ sim: netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlists test
+check: netlists fixtures layout test
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config || status=1; \
