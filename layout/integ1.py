@@ -84,7 +84,7 @@ VIAS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"),
 GAP = 1.5                  # between devices in a row
 TRACK = 0.7                # channel track pitch
 SPINE = 1.0                # spine pitch
-TRUNK = 1.2                # trunk pitch at the left of integ1
+TRUNK = 2.0                # trunk pitch at the left of integ1
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -122,7 +122,7 @@ class Canvas:
         self.box(layer, x - half, y - half, x + half, y + half, net)
 
     def label(self, layer, x, y, text):
-        pin = layer + ".pin"
+        x, y, pin = snap(x), snap(y), layer + ".pin"
         self.cell.shapes(LAYER[pin]).insert(pya.DBox(x - 0.2, y - 0.2, x + 0.2, y + 0.2))
         self.cell.shapes(LAYER[pin]).insert(pya.DText(text, x, y))
 
@@ -177,7 +177,7 @@ class Rows:
     def __init__(self, canvas, nets, left):
         self.canvas, self.left = canvas, left
         self.spine = {net: left - 1.0 - index * SPINE for index, net in enumerate(nets)}
-        self.rows = []
+        self.rows, self.extent = [], {}
 
     def row(self):
         self.rows.append({"devices": [], "wells": [], "taps": []})
@@ -239,7 +239,6 @@ class Rows:
                 height = max(device["wf"] for device in row["devices"])
                 canvas.box("NWell", x1, row["y"] - 0.31, x2, row["y"] + height + 0.31)
 
-        self.extent = {}
         for tracks in self.tracks:
             for (group, net), ty in tracks.items():
                 right = max(x for x, tracked in reach.get((id(tracks), group, net), [(self.spine[net], 0)]))
@@ -319,9 +318,9 @@ class Mims:
     into the channel below its row, each onto its net's Metal4 bus. Bottom-plate buses
     lie nearest the units, so a tab never crosses an island of a top-plate strap."""
 
-    def __init__(self, canvas, nets, left):
-        self.canvas, self.left = canvas, left
-        self.spine = {net: left - 2.0 - index * SPINE for index, net in enumerate(nets)}
+    def __init__(self, canvas, nets, left, order, spine=None, reverse=True, pitch=1.6):
+        self.canvas, self.left, self.order, self.reverse, self.pitch = canvas, left, order, reverse, pitch
+        self.spine = spine or {net: left - 2.0 - index * SPINE for index, net in enumerate(nets)}
         self.rows, self.extent = [], {}
 
     def row(self):
@@ -333,20 +332,23 @@ class Mims:
 
     def draw(self, bottom):
         canvas, y = self.canvas, bottom
-        right = self.left + max(unit["x"] + unit["side"] + 1.0 for units in self.rows for unit in units)
         self.placed = {}
         for units in self.rows:
-            tops = list(dict.fromkeys(unit["top"] for unit in units))
-            bottoms = list(dict.fromkeys(unit["bottom"] for unit in units))
-            buses = {("t", net): y + 1.0 + k * 1.6 for k, net in enumerate(tops)}
-            buses.update({("b", net): y + 1.0 + (len(tops) + k) * 1.6 for k, net in enumerate(bottoms)})
+            tops = [net for net in self.order if any(unit["top"] == net for unit in units)]
+            order = list(reversed(self.order)) if self.reverse else self.order
+            bottoms = [net for net in order if any(unit["bottom"] == net for unit in units)]
+            pitch = self.pitch
+            buses = {("t", net): y + 1.0 + k * pitch for k, net in enumerate(tops)}
+            buses.update({("b", net): y + 1.0 + (len(tops) + k) * pitch for k, net in enumerate(bottoms)})
             for (group, net), bus_y in buses.items():
                 x = self.spine[net]
+                side = "top" if group == "t" else "bottom"
+                right = self.left + max(unit["x"] + unit["side"] + 1.2 for unit in units if unit[side] == net)
                 canvas.box("Metal4", x - 0.5, bus_y - 0.5, right, bus_y + 0.5, net)
                 canvas.via("Via3", x, bus_y, net)
                 low, high = self.extent.get(net, (bus_y, bus_y))
                 self.extent[net] = (min(low, bus_y), max(high, bus_y))
-            plate = y + 1.0 + (len(tops) + len(bottoms) - 1) * 1.6 + 1.0
+            plate = y + 1.0 + (len(tops) + len(bottoms) - 1) * pitch + 1.0
             mim_y = plate + 0.6
             for unit in units:
                 self.mim(unit, self.left + unit["x"] + 0.6, mim_y, buses)
@@ -359,11 +361,14 @@ class Mims:
         canvas.box("Metal5", x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6, unit["bottom"])
         self.placed[unit["name"]] = (x, y, side)
 
-        # bottom plate tab
-        bus_y = buses[("b", unit["bottom"])]
-        canvas.box("Metal5", x - 0.4, bus_y - 0.5, x + 0.6, y - 0.6, unit["bottom"])
-        canvas.via("Via4", x - 0.15, bus_y, unit["bottom"])
-        canvas.via("Via4", x + 0.35, bus_y, unit["bottom"])
+        # bottom plate tab, outside a small plate so that the strap does not run over it
+        bus_y, tab = buses[("b", unit["bottom"])], x - 0.4
+        if side < 3.0:
+            tab = x - 1.8
+            canvas.box("Metal5", tab, y - 0.6, x - 0.6, y + 0.4, unit["bottom"])
+        canvas.box("Metal5", tab, bus_y - 0.5, tab + 1.0, y - 0.6 + (1.0 if side < 3.0 else 0.0), unit["bottom"])
+        canvas.via("Via4", tab + 0.25, bus_y, unit["bottom"])
+        canvas.via("Via4", tab + 0.75, bus_y, unit["bottom"])
 
         # top plate strap onto an island over its bus
         centre, bus_y = snap(x + side / 2), buses[("t", unit["top"])]
@@ -415,6 +420,9 @@ CAP_GAP = 3.0
 OTA_PORTS = ["INP", "INN", "OUTP", "OUTN", "CMC", "VBCM", "IBIAS", "VDD", "VSS"]
 OTA_NETS = OTA_PORTS + ["TAIL", "FOLDP", "FOLDN", "GCP", "GCN", "SRCP", "SRCN", "VBN", "VBPC"]
 OTA_IN_INTEG1 = {"INP": "SP", "INN": "SN", "OUTP": "OUTN", "OUTN": "OUTP"}
+
+TRUNK_ORDER = ["SP", "VDD", "SN", "VSS", "OUTP", "IBIAS", "OUTN", "VBCM", "CMC", "VCMO", "TOPP",
+               "VCMX", "TOPN", "BOTP", "INP", "BOTN", "INN", "CMTOPP", "CMBOTP", "CMTOPN", "CMBOTN"]
 
 INTEG1_PORTS = ["INP", "INN", "BOTP", "BOTN", "OUTP", "OUTN", "PH1", "PH1B", "PH1D", "PH1DB",
                 "PH2", "PH2B", "PH2D", "PH2DB", "LP1", "LP1B", "LP2", "LP2B", "RST", "RSTN",
@@ -500,8 +508,9 @@ def draw_ota(cell, nets, dx, dy):
     ota.well(3, 19.4, 77.96, "VDD")
     ota.well(4, 19.4, 114.96, "VDD")
 
-    connect = {net: 0.6 + index * 0.8 for index, net in enumerate(OTA_NETS) if net in OTA_PORTS}
-    top = ota.draw(0.6 + len(OTA_PORTS) * 0.8 + 0.5)
+    top = ota.draw(0.6)
+    connect = {net: top + 0.5 + index * 0.8 for index, net in enumerate(OTA_NETS) if net in OTA_PORTS}
+    top += 1.0 + len(connect) * 0.8
     for net, y in connect.items():
         ota.join(net, y)
     ota.spines(labels={net: net for net in OTA_PORTS})
@@ -512,10 +521,9 @@ def draw_ota(cell, nets, dx, dy):
 # Switches, local-path and CMFB transistors
 # ----------------------------------------------------------------------------
 
-SWITCH_NETS = ["VSS", "VDD", "SP", "SN", "TOPP", "TOPN", "BOTP", "BOTN", "INP", "INN", "OUTP", "OUTN",
-               "VCMX", "VCMO", "CMC", "VBCM", "PH1", "PH1B", "PH1D", "PH1DB", "PH2", "PH2B",
-               "LP1", "LP1B", "LP2", "LP2B", "RST", "RSTN", "INPLATEP", "INPLATEN", "MIDP", "MIDN",
-               "OUTPLATEP", "OUTPLATEN", "CMTOPP", "CMTOPN", "CMBOTP", "CMBOTN"]
+SWITCH_NETS = ["SP", "VSS", "SN", "VDD", "OUTP", "VCMX", "OUTN", "VCMO", "CMC", "VBCM",
+               "CMTOPP", "CMBOTP", "TOPP", "BOTP", "INP", "INN", "BOTN", "TOPN", "CMBOTN", "CMTOPN",
+               "PH1", "PH1B", "PH1D", "PH1DB", "PH2", "PH2B", "RST", "RSTN"]
 
 
 def draw_switches(canvas, bottom):
@@ -540,87 +548,125 @@ def draw_switches(canvas, bottom):
     switches.tap(0,   60.74, "VSS")
 
     switches.tap(1,   20.00, "VSS")
-    switches.mos(1, "LPIN",      22.50, "OUTP", "LP1", "INPLATEP", "VSS")  # xlpp XMNIN
-    switches.mos(1, "LPIN",      25.18, "VCMO", "LP2", "INPLATEP", "VSS")  # xlpp XMNCM
-    switches.mos(1, "LPMID",     27.86, "MIDP", "LP1", "VCMX", "VSS")  # xlpp XMNMID
-    switches.mos(1, "LPMID",     30.17, "OUTPLATEP", "LP1", "VCMX", "VSS")  # xlpp XMNOUT1
-    switches.mos(1, "LPMID",     32.48, "OUTPLATEP", "LP2", "SP", "VSS")  # xlpp XMNOUT2
-    switches.tap(1,   34.79, "VSS")
-    switches.mos(1, "LPIN",      37.29, "OUTN", "LP1", "INPLATEN", "VSS")  # xlpn XMNIN
-    switches.mos(1, "LPIN",      39.97, "VCMO", "LP2", "INPLATEN", "VSS")  # xlpn XMNCM
-    switches.mos(1, "LPMID",     42.65, "MIDN", "LP1", "VCMX", "VSS")  # xlpn XMNMID
-    switches.mos(1, "LPMID",     44.96, "OUTPLATEN", "LP1", "VCMX", "VSS")  # xlpn XMNOUT1
-    switches.mos(1, "LPMID",     47.27, "OUTPLATEN", "LP2", "SN", "VSS")  # xlpn XMNOUT2
-    switches.tap(1,   49.58, "VSS")
-    switches.mos(1, "CMSWN",     52.08, "OUTP", "PH1", "CMTOPP", "VSS")  # xcmfb XMNP1T
-    switches.mos(1, "CMSWN",     54.76, "CMC", "PH1", "CMBOTP", "VSS")  # xcmfb XMNP1B
-    switches.mos(1, "CMSWN",     57.44, "VCMO", "PH2", "CMTOPP", "VSS")  # xcmfb XMNP2T
-    switches.mos(1, "CMSWN",     60.12, "VBCM", "PH2", "CMBOTP", "VSS")  # xcmfb XMNP2B
-    switches.tap(1,   62.80, "VSS")
-    switches.mos(1, "CMSWN",     65.30, "OUTN", "PH1", "CMTOPN", "VSS")  # xcmfb XMNN1T
-    switches.mos(1, "CMSWN",     67.98, "CMC", "PH1", "CMBOTN", "VSS")  # xcmfb XMNN1B
-    switches.mos(1, "CMSWN",     70.66, "VCMO", "PH2", "CMTOPN", "VSS")  # xcmfb XMNN2T
-    switches.mos(1, "CMSWN",     73.34, "VBCM", "PH2", "CMBOTN", "VSS")  # xcmfb XMNN2B
-    switches.tap(1,   76.02, "VSS")
+    switches.mos(1, "CMSWN",     22.50, "OUTP", "PH1", "CMTOPP", "VSS")  # xcmfb XMNP1T
+    switches.mos(1, "CMSWN",     25.18, "CMC", "PH1", "CMBOTP", "VSS")  # xcmfb XMNP1B
+    switches.mos(1, "CMSWN",     27.86, "VCMO", "PH2", "CMTOPP", "VSS")  # xcmfb XMNP2T
+    switches.mos(1, "CMSWN",     30.54, "VBCM", "PH2", "CMBOTP", "VSS")  # xcmfb XMNP2B
+    switches.tap(1,   33.22, "VSS")
+    switches.mos(1, "CMSWN",     35.72, "OUTN", "PH1", "CMTOPN", "VSS")  # xcmfb XMNN1T
+    switches.mos(1, "CMSWN",     38.40, "CMC", "PH1", "CMBOTN", "VSS")  # xcmfb XMNN1B
+    switches.mos(1, "CMSWN",     41.08, "VCMO", "PH2", "CMTOPN", "VSS")  # xcmfb XMNN2T
+    switches.mos(1, "CMSWN",     43.76, "VBCM", "PH2", "CMBOTN", "VSS")  # xcmfb XMNN2B
+    switches.tap(1,   46.44, "VSS")
 
     switches.tap(2,   20.00, "VDD")
     switches.mos(2, "TGATEP",    22.50, "BOTP", "PH1DB", "INP", "VDD")  # xinp
     switches.mos(2, "TGATEP",    26.06, "OUTN", "RSTN", "OUTP", "VDD")  # xrout
     switches.mos(2, "TGATEP",    29.62, "BOTN", "PH1DB", "INN", "VDD")  # xinn
     switches.tap(2,   33.18, "VDD")
-    switches.mos(2, "LPINP",     35.68, "INPLATEP", "LP1B", "OUTP", "VDD")  # xlpp XMPIN
-    switches.mos(2, "LPINP",     38.36, "INPLATEP", "LP2B", "VCMO", "VDD")  # xlpp XMPCM
-    switches.mos(2, "LPINP",     41.04, "INPLATEN", "LP1B", "OUTN", "VDD")  # xlpn XMPIN
-    switches.mos(2, "LPINP",     43.72, "INPLATEN", "LP2B", "VCMO", "VDD")  # xlpn XMPCM
+    switches.mos(2, "CMSWP",     35.68, "CMTOPP", "PH1B", "OUTP", "VDD")  # xcmfb XMPP1T
+    switches.mos(2, "CMSWP",     38.36, "CMBOTP", "PH1B", "CMC", "VDD")  # xcmfb XMPP1B
+    switches.mos(2, "CMSWP",     41.04, "CMTOPP", "PH2B", "VCMO", "VDD")  # xcmfb XMPP2T
+    switches.mos(2, "CMSWP",     43.72, "CMBOTP", "PH2B", "VBCM", "VDD")  # xcmfb XMPP2B
     switches.tap(2,   46.40, "VDD")
-    switches.mos(2, "CMSWP",     48.90, "CMTOPP", "PH1B", "OUTP", "VDD")  # xcmfb XMPP1T
-    switches.mos(2, "CMSWP",     51.58, "CMBOTP", "PH1B", "CMC", "VDD")  # xcmfb XMPP1B
-    switches.mos(2, "CMSWP",     54.26, "CMTOPP", "PH2B", "VCMO", "VDD")  # xcmfb XMPP2T
-    switches.mos(2, "CMSWP",     56.94, "CMBOTP", "PH2B", "VBCM", "VDD")  # xcmfb XMPP2B
+    switches.mos(2, "CMSWP",     48.90, "CMTOPN", "PH1B", "OUTN", "VDD")  # xcmfb XMPN1T
+    switches.mos(2, "CMSWP",     51.58, "CMBOTN", "PH1B", "CMC", "VDD")  # xcmfb XMPN1B
+    switches.mos(2, "CMSWP",     54.26, "CMTOPN", "PH2B", "VCMO", "VDD")  # xcmfb XMPN2T
+    switches.mos(2, "CMSWP",     56.94, "CMBOTN", "PH2B", "VBCM", "VDD")  # xcmfb XMPN2B
     switches.tap(2,   59.62, "VDD")
-    switches.mos(2, "CMSWP",     62.12, "CMTOPN", "PH1B", "OUTN", "VDD")  # xcmfb XMPN1T
-    switches.mos(2, "CMSWP",     64.80, "CMBOTN", "PH1B", "CMC", "VDD")  # xcmfb XMPN1B
-    switches.mos(2, "CMSWP",     67.48, "CMTOPN", "PH2B", "VCMO", "VDD")  # xcmfb XMPN2T
-    switches.mos(2, "CMSWP",     70.16, "CMBOTN", "PH2B", "VBCM", "VDD")  # xcmfb XMPN2B
-    switches.tap(2,   72.84, "VDD")
 
-    switches.well(2, 19.4, 74.44, "VDD")
+    switches.well(2, 19.4, 61.22, "VDD")
     top = switches.draw(bottom)
     return switches, top
+
+
+# ----------------------------------------------------------------------------
+# Local paths, each with its T-network beside its own switches
+# ----------------------------------------------------------------------------
+# The path gain is set by fractions of a femtofarad, so INPLATE, MID and
+# OUTPLATE never reach a trunk, and no wire of INPLATE crosses or runs beside
+# one of OUTPLATE. The INPLATE switches take the lower rows and the OUTPLATE
+# switches the top row, INPLATE has the outermost spine, and the T-network
+# above has its buses in the order OUTPLATE, MID, MID, VSS, INPLATE.
+
+LOCAL_PATHS = {            # side: output, summing node
+    "P": ("OUTP", "SP"),
+    "N": ("OUTN", "SN"),
+}
+
+
+def draw_localpath(canvas, bottom, side):
+    out, summing = LOCAL_PATHS[side]
+    inplate, mid, outplate = "INPLATE" + side, "MID" + side, "OUTPLATE" + side
+    nets = [outplate, "VCMX", summing, mid, "VSS", "LP1", "LP2", "VDD", "VCMO", "LP1B", "LP2B", out, inplate]
+    switches = Rows(canvas, nets, 20.0)
+    for _ in range(3):
+        switches.row()
+
+    switches.tap(0,   20.00, "VDD")
+    switches.mos(0, "LPINP",     22.50, inplate, "LP1B", out, "VDD")  # XMPIN
+    switches.mos(0, "LPINP",     25.18, inplate, "LP2B", "VCMO", "VDD")  # XMPCM
+    switches.tap(0,   27.86, "VDD")
+    switches.well(0, 19.4, 29.46, "VDD")
+
+    switches.tap(1,   20.00, "VSS")
+    switches.mos(1, "LPIN",      22.50, inplate, "LP1", out, "VSS")  # XMNIN
+    switches.mos(1, "LPIN",      25.18, inplate, "LP2", "VCMO", "VSS")  # XMNCM
+    switches.tap(1,   27.86, "VSS")
+
+    switches.tap(2,   20.00, "VSS")
+    switches.mos(2, "LPMID",     22.50, outplate, "LP1", "VCMX", "VSS")  # XMNOUT1
+    switches.mos(2, "LPMID",     24.81, "VCMX", "LP1", mid, "VSS")  # XMNMID
+    switches.mos(2, "LPMID",     27.12, outplate, "LP2", summing, "VSS")  # XMNOUT2
+    switches.tap(2,   29.43, "VSS")
+
+    top = switches.draw(bottom)
+    junction = top + 0.5
+    local = [inplate, mid, outplate, "VSS"]
+    mims = Mims(canvas, local, 20.0, [outplate, mid, "VSS", inplate],
+                spine={net: switches.spine[net] for net in local}, reverse=False, pitch=3.0)
+    row = mims.row()
+    mims.unit(row,  0.0, MIM_SIDES["LPCA"], mid, inplate, "LPCA_" + side)
+    mims.unit(row,  6.0, MIM_SIDES["LPCS"], mid, "VSS", "LPCS_" + side)
+    mims.unit(row, 12.0, MIM_SIDES["LPCB"], outplate, mid, "LPCB_" + side)
+    top = mims.draw(top + 1.5)
+    for net in local:
+        switches.join(net, junction)
+        mims.join(net, junction)
+        canvas.via("Via3", switches.spine[net], junction, net)
+    mims.spines()
+    return switches, nets, top
 
 
 # ----------------------------------------------------------------------------
 # Capacitors
 # ----------------------------------------------------------------------------
 
-SMALL_MIMS = [             # name, x, side, top plate, bottom plate
-    ("LPCA_P",   0.0,   "LPCA", "MIDP",      "INPLATEP"),
-    ("LPCB_P",   5.34,  "LPCB", "OUTPLATEP", "MIDP"),
-    ("LPCS_P",  10.68,  "LPCS", "MIDP",      "VSS"),
-    ("LPCA_N",  16.855, "LPCA", "MIDN",      "INPLATEN"),
-    ("LPCB_N",  22.195, "LPCB", "OUTPLATEN", "MIDN"),
-    ("LPCS_N",  27.535, "LPCS", "MIDN",      "VSS"),
-    ("CMCC_P",  33.71,  "CMCC", "OUTP",      "CMC"),
-    ("CMCS_P",  49.46,  "CMCS", "CMTOPP",    "CMBOTP"),
-    ("CMCC_N",  67.8,   "CMCC", "OUTN",      "CMC"),
-    ("CMCS_N",  83.55,  "CMCS", "CMTOPN",    "CMBOTN"),
+SMALL_MIMS = [             # cmfb1, name, x, side, top plate, bottom plate
+    ("CMCC_P",   0.0,   "CMCC", "OUTP",      "CMC"),
+    ("CMCS_P",  15.75,  "CMCS", "CMTOPP",    "CMBOTP"),
+    ("CMCC_N",  34.09,  "CMCC", "OUTN",      "CMC"),
+    ("CMCS_N",  49.84,  "CMCS", "CMTOPN",    "CMBOTN"),
 ]
-MIM_NETS = ["VSS", "SP", "SN", "OUTP", "OUTN", "TOPP", "TOPN", "BOTP", "BOTN", "MIDP", "MIDN",
-            "INPLATEP", "INPLATEN", "OUTPLATEP", "OUTPLATEN", "CMC", "CMTOPP", "CMTOPN", "CMBOTP", "CMBOTN"]
+# Spines, nearest the array first, with the summing nodes apart
+MIM_NETS = ["SP", "TOPP", "BOTP", "OUTP", "VSS", "OUTN", "BOTN", "TOPN", "SN", "CMC",
+            "CMTOPP", "CMBOTP", "CMBOTN", "CMTOPN"]
+BUS_ORDER = ["SP", "TOPP", "CMTOPP", "TOPN", "CMTOPN", "SN", "VSS", "OUTP", "CMBOTP", "CMC",
+             "BOTP", "BOTN", "CMBOTN", "OUTN"]
 
 
 def draw_capacitors(canvas, bottom):
-    mims = Mims(canvas, MIM_NETS, 20.0)
+    mims = Mims(canvas, MIM_NETS, 20.0, BUS_ORDER, reverse=False)
     pitch = UNIT_MIM + 1.2 + CAP_GAP
+    row = mims.row()
+    for name, x, size, top, bottom_plate in SMALL_MIMS:
+        mims.unit(row, x, MIM_SIDES[size], top, bottom_plate, name)
     for line in reversed(CAP_PATTERN):
         row = mims.row()
         for column, kind in enumerate(line):
             name = f"{kind}{row}{column}"
             top, bottom_plate = CAP_NETS[kind]
             mims.unit(row, column * pitch, UNIT_MIM, top, bottom_plate, name, strap=name not in OPEN_STRAPS)
-    row = mims.row()
-    for name, x, size, top, bottom_plate in SMALL_MIMS:
-        mims.unit(row, x, MIM_SIDES[size], top, bottom_plate, name)
     top = mims.draw(bottom)
     return mims, top
 
@@ -642,8 +688,10 @@ def main():
 
     # blocks and the nets that leave each
     ota_nets = [OTA_IN_INTEG1.get(net, net) for net in OTA_PORTS]
+    local_nets = {side: ["VCMX", summing, "VSS", "LP1", "LP2", "VDD", "VCMO", "LP1B", "LP2B", out]
+                  for side, (out, summing) in LOCAL_PATHS.items()}
     count = {}
-    for block in (ota_nets, SWITCH_NETS, MIM_NETS):
+    for block in (ota_nets, SWITCH_NETS, MIM_NETS, *local_nets.values()):
         for net in block:
             count[net] = count.get(net, 0) + 1
     shared = {net for net, times in count.items() if times > 1} | set(INTEG1_PORTS)
@@ -651,13 +699,18 @@ def main():
     ota, ota_connect, ota_top = draw_ota(ota_cell, nets, 0.0, 0.0)
     top_cell.insert(pya.DCellInstArray(ota_cell.cell_index(), pya.DTrans(0.0, 0.0)))
 
-    switch_connect, start = connect_zone(SWITCH_NETS, shared, ota_top + 2.0)
-    switches, switch_top = draw_switches(canvas, start)
-    mim_connect, start = connect_zone(MIM_NETS, shared, switch_top + 2.0)
+    switches, switch_top = draw_switches(canvas, ota_top + 2.0)
+    switch_connect, start = connect_zone(SWITCH_NETS, shared, switch_top)
+    blocks = [(switches, switch_connect)]
+    for side in LOCAL_PATHS:
+        connect, start = connect_zone(local_nets[side], shared, start + 1.0)
+        block, _, start = draw_localpath(canvas, start, side)
+        blocks.append((block, connect))
+    mim_connect, start = connect_zone(MIM_NETS, shared, start + 1.0)
     mims, mim_top = draw_capacitors(canvas, start)
 
     # Metal5 wires from each block's spines to one Metal4 trunk per net
-    trunk_nets = [net for net in INTEG1_PORTS] + sorted(shared - set(INTEG1_PORTS))
+    trunk_nets = TRUNK_ORDER + sorted(shared - set(TRUNK_ORDER))
     trunk = {net: -22.0 - index * TRUNK for index, net in enumerate(trunk_nets)}
     reach = {}
     for net, y in ota_connect.items():
@@ -665,11 +718,13 @@ def main():
         canvas.box("Metal5", trunk[name] - 0.2, y - 0.2, ota.spine[net] + 0.2, y + 0.2, name)
         canvas.via("Via4", ota.spine[net], y, name)
         reach.setdefault(name, []).append(y)
-    for net, y in switch_connect.items():
-        switches.join(net, y)
-        canvas.box("Metal5", trunk[net] - 0.2, y - 0.2, switches.spine[net] + 0.2, y + 0.2, net)
-        canvas.via("Via4", switches.spine[net], y, net)
-        reach.setdefault(net, []).append(y)
+    for block, connect in blocks:
+        for net, y in connect.items():
+            block.join(net, y)
+            canvas.box("Metal5", trunk[net] - 0.2, y - 0.2, block.spine[net] + 0.2, y + 0.2, net)
+            canvas.via("Via4", block.spine[net], y, net)
+            reach.setdefault(net, []).append(y)
+        block.spines()
     for net, y in mim_connect.items():
         mims.join(net, y)
         x = mims.spine[net]
@@ -678,7 +733,6 @@ def main():
         canvas.via("Via4", x, y, net)
         canvas.box("Metal5", trunk[net] - 0.2, y - 0.2, x + 0.2, y + 0.2, net)
         reach.setdefault(net, []).append(y)
-    switches.spines()
     mims.spines()
     for net in trunk_nets:
         x, points = trunk[net], reach.get(net, [0.0])
