@@ -241,7 +241,7 @@ class Rows:
 
         for tracks in self.tracks:
             for (group, net), ty in tracks.items():
-                right = max(x for x, tracked in reach.get((id(tracks), group, net), [(self.spine[net], 0)]))
+                right = max(reach.get((id(tracks), group, net), [self.spine[net]]))
                 canvas.box("Metal3", self.spine[net] - 0.2, ty - 0.15, right + 0.25, ty + 0.15, net)
                 canvas.via("Via3", self.spine[net], ty, net)
                 low, high = self.extent.get(net, (ty, ty))
@@ -253,7 +253,7 @@ class Rows:
         canvas.via("Via1", x, y_from, net)
         canvas.box("Metal2", x - 0.14, min(y_from, y_to) - 0.15, x + 0.14, max(y_from, y_to) + 0.15, net)
         canvas.via("Via2", x, y_to, net)
-        reach.setdefault((id(tracks), group, net), []).append((x, True))
+        reach.setdefault((id(tracks), group, net), []).append(x)
 
     def device(self, row, device, reach):
         canvas, x, y = self.canvas, device["x"], row["y"]
@@ -332,7 +332,6 @@ class Mims:
 
     def draw(self, bottom):
         canvas, y = self.canvas, bottom
-        self.placed = {}
         for units in self.rows:
             tops = [net for net in self.order if any(unit["top"] == net for unit in units)]
             order = list(reversed(self.order)) if self.reverse else self.order
@@ -359,7 +358,6 @@ class Mims:
         canvas, side = self.canvas, unit["side"]
         canvas.pcell("cmim", x, y, {"w": f"{side:g}u", "l": f"{side:g}u"})
         canvas.box("Metal5", x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6, unit["bottom"])
-        self.placed[unit["name"]] = (x, y, side)
 
         # bottom plate tab, outside a small plate so that the strap does not run over it
         bus_y, tab = buses[("b", unit["bottom"])], x - 0.4
@@ -635,7 +633,7 @@ def draw_localpath(canvas, bottom, side):
         mims.join(net, junction)
         canvas.via("Via3", switches.spine[net], junction, net)
     mims.spines()
-    return switches, nets, top
+    return switches, top
 
 
 # ----------------------------------------------------------------------------
@@ -704,7 +702,7 @@ def main():
     blocks = [(switches, switch_connect)]
     for side in LOCAL_PATHS:
         connect, start = connect_zone(local_nets[side], shared, start + 1.0)
-        block, _, start = draw_localpath(canvas, start, side)
+        block, start = draw_localpath(canvas, start, side)
         blocks.append((block, connect))
     mim_connect, start = connect_zone(MIM_NETS, shared, start + 1.0)
     mims, mim_top = draw_capacitors(canvas, start)

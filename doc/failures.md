@@ -41,3 +41,17 @@ was seen, its cause and the fix that was taken. All runs are on schematics.
 | 3.5 | Nodes inside the dac's NAND and NOR stacks reached 1.38 V and -0.18 V | The stack nodes floated while D changed in PH1 and were pumped past the rails through the gate overlap | Decode rebuilt as transmission gates that pass PH2D or PH2DB under D and DB, with a pull device that holds each switch off; no node of the decode floats |
 | 3.6 | At ss_cold, halving the tolerances moved the bare c1 by 4.4e-6, and at ss, -40 C, 1.32 V the bare c2 by 3.7e-6, both over 2e-6 | At the ss process the bare integrators' transitions after large steps leave fit residuals of up to a few tenths of a millivolt, which the linear model cannot hold and which move with the tolerance | Not fixed. The pole bench prints no bare fit that fails acceptance, and the solver takes each stage only from corners with an accepted fit |
 | 3.7 | The output common mode of integ1 crept from 0.48 V to 0.60 V over about ten cycles after the reset release | Not isolated; the common mode settles once the clock has run for about ten cycles out of reset | The pole bench releases reset 12 cycles before the first fitted cycle, with the input at the selected reference so that both states stay near zero |
+
+## 6. Layout
+
+Each failure below was met while integ1 was drawn by `layout/integ1.py`. DRC
+is the kit's KLayout deck and LVS and extraction are signoff's Magic and
+netgen flow, all run through `signoff/integ1.toml`.
+
+| No. | Seen | Cause | Fix |
+|---|---|---|---|
+| 6.1 | MIM.f on the four series units of lpcaps1, drawn at the schematic's 1.14 um square | 1.14 um squared is 1.2996 um2, below the kit's least MIM area of 1.30 um2, although 1.14 um is the least side (MIM.a) | Units drawn at 1.145 um (1.311 um2), which LVS accepts within its 1 % |
+| 6.2 | LU.a at six places in the PMOS cascode and source rows of ota1 | P+ diffusion more than 20 um from an NWell tie in rows 76 um and 94 um long | NWell ties between the pieces of MPCAS and MPSRC |
+| 6.3 | Off-grid TopVia1, TopMetal1, Metal5 and Via4, TopVia1 and TopMetal1 under width, Via4 spacing of 0.21 um | Unit centres of a 25.765 um MIM fall on 2.5 nm, and the two tab vias were 0.40 um apart | Every coordinate snapped to the 5 nm grid, tab vias 0.50 um apart |
+| 6.4 | First extraction gave 21 fF between INPLATEP and OUTPLATEP, 24 fF between MIDP and INPLATEP and 71 fF in all on MIDP, where the T-network passes about 0.4 fF and its middle node was estimated at 1 fF of wiring | The three T-network nets ran through the shared spines, connection wires and trunks beside each other | Each local path is drawn as its own group beside its three MIM units, with no T-network net on a trunk, the INPLATE switches in the lower rows, the OUTPLATE switches in the top row and the INPLATE spine outermost. INPLATEP to OUTPLATEP is now 3 aF and MIDP carries 11 fF in all |
+| 6.5 | First extraction gave 152 fF between SP and SN and 52 fF between SN and OUTP | The summing-node buses and spines of the capacitor array lay next to each other, and the last top-plate bus of each channel lay next to the first bottom-plate bus | Spines and buses ordered so that SP and SN lie apart and no summing node runs beside the opposite output. SP to SN is now 51 fF and SN to OUTP 4 fF |
