@@ -1,4 +1,4 @@
-harsigma pole bench, integrator b and c without and with the local paths
+harsigma pole bench, integrator b and c with the local paths
 * ----------------------------------------------------------------------------
 * pole.sp                      integrator pole and gain fit
 * ----------------------------------------------------------------------------
@@ -10,25 +10,26 @@ harsigma pole bench, integrator b and c without and with the local paths
 .include pole_stimulus.spice
 
 .param period = 195.3125n
+.param paths  = 1
 
 * ----------------------------------------------------------------------------
 * Sources
 * ----------------------------------------------------------------------------
+* Supply, references and stimulus ramp up from 0 V and the run starts with
+* uic, so no operating point is taken with latches and summing nodes floating.
 
 vsupply vdd_source 0 pwl(0 0 1u {vdd})
 rsupply vdd_source vdd 0.5
 
 * Phases straight from the bench, with the edges, delays and gaps that the
 * clockgen bench shows at tt, because the generator's own fast edges cost
-* most of the time steps of this long deck. clk marks the cycles for the post.
+* most of the time steps of this long deck. The post times its samples from
+* the PH1 and PH2 edges, so no marker source adds breakpoints of its own.
 .param clock0 = {release - 8 * period}
 .param gap    = 5n
 .param delay  = 1.5n
 .param edge   = 0.2n
 .param high   = {period / 2 - gap - edge}
-vclock  clk_source 0 pulse(0 {vdd} {clock0} 1n 1n {period / 2 - 1n} {period})
-rclock  clk_source clk 100
-cclock  clk 0 10f
 vph1    ph1_source   0 pulse(0 {vdd} {clock0 + gap} {edge} {edge} {high} {period})
 vph1b   ph1b_source  0 pulse({vdd} 0 {clock0 + gap} {edge} {edge} {high} {period})
 vph1d   ph1d_source  0 pulse(0 {vdd} {clock0 + gap} {edge} {edge} {high + delay} {period})
@@ -48,15 +49,19 @@ rph2db  ph2db_source ph2db 50
 vrstb   rstb_source 0 pwl(0 0 {release + 10n} 0 {release + 12n} {vdd})
 rrstb   rstb_source rstb 1k
 
-vrefp   refp_source 0 0.95
+vrefp   refp_source 0 pwl(0 0 1u 0.95)
 rrefp   refp_source vrefp 10
-vrefn   refn_source 0 0.25
+vrefn   refn_source 0 pwl(0 0 1u 0.25)
 rrefn   refn_source vrefn 10
 rinp    inp_source inp 500
 rinn    inn_source inn 500
 rbit    bit_source bit 1k
 rbitb   bitb_source bitb 1k
-rlpen   lpen_source lpen 1k
+
+* paths = 0 leaves the local paths idle for the whole run
+vlpen   lpen_source  0 pwl(0 0 1u {vdd * paths})
+vlpdis  lpdis_source 0 pwl(0 0 1u {vdd * (1 - paths)})
+rlpen   lpen_source  lpen  1k
 rlpdis  lpdis_source lpdis 1k
 
 * ----------------------------------------------------------------------------
@@ -65,9 +70,9 @@ rlpdis  lpdis_source lpdis 1k
 
 xbias   ibias1 ibias2 vcmx vcmo rstb rst rstn vdd 0 bias
 xint1   inp inn botp botn v1p v1n ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db
-+       lp1 lp1b lp2 lp2b rst rstn vcmx vcmo ibias1 vdd 0 integ1
++       lp1 lp2 lp1d lp1db lp2d lp2db rst rstn vcmx vcmo ibias1 vdd 0 integ1
 xint2   v1p v1n dacp dacn v2p v2n ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db
-+       lp1 lp1b lp2 lp2b rst rstn vcmx vcmo ibias2 vdd 0 integ2
++       lp1 lp2 lp1d lp1db lp2d lp2db rst rstn vcmx vcmo ibias2 vdd 0 integ2
 xdac    bit bitb ph2d ph2db vrefp vrefn botp botn dacp dacn vdd 0 dac
 
 * comparator input load in place of the comparator
@@ -77,33 +82,32 @@ cv2n    v2n 0 20f
 * ----------------------------------------------------------------------------
 * Local-path phases
 * ----------------------------------------------------------------------------
-* Until lpen rises the paths idle with their input plates on the outputs and
-* their output plates on VCMX. The enable moves in mid-PH1, where both sets of
-* levels agree, so the change leaves no glitch.
+* While lpen is low the paths idle with their input plates on the outputs and
+* their middle and output plates on VCMX.
 
-xlp1on  ph1  lp1  lpen  lpdis vdd 0 tgate
-xlp1off vdd  lp1  lpdis lpen  vdd 0 tgate
-xlp1bon ph1b lp1b lpen  lpdis vdd 0 tgate
-xlp1bof 0    lp1b lpdis lpen  vdd 0 tgate
-xlp2on  ph2  lp2  lpen  lpdis vdd 0 tgate
-xlp2off 0    lp2  lpdis lpen  vdd 0 tgate
-xlp2bon ph2b lp2b lpen  lpdis vdd 0 tgate
-xlp2bof vdd  lp2b lpdis lpen  vdd 0 tgate
+xlp1on   ph1   lp1   lpen  lpdis vdd 0 tgate
+xlp1off  vdd   lp1   lpdis lpen  vdd 0 tgate
+xlp2on   ph2   lp2   lpen  lpdis vdd 0 tgate
+xlp2off  0     lp2   lpdis lpen  vdd 0 tgate
+xlp1don  ph1d  lp1d  lpen  lpdis vdd 0 tgate
+xlp1doff vdd   lp1d  lpdis lpen  vdd 0 tgate
+xlp1dbon ph1db lp1db lpen  lpdis vdd 0 tgate
+xlp1dbof 0     lp1db lpdis lpen  vdd 0 tgate
+xlp2don  ph2d  lp2d  lpen  lpdis vdd 0 tgate
+xlp2doff 0     lp2d  lpdis lpen  vdd 0 tgate
+xlp2dbon ph2db lp2db lpen  lpdis vdd 0 tgate
+xlp2dbof vdd   lp2db lpdis lpen  vdd 0 tgate
 
 .options num_threads=1
 
 .control
-save clk inp inn bit v1p v1n v2p v2n
+save ph1 ph2 inp inn bit v1p v1n v2p v2n
 set wr_singlescale
 set wr_vecnames
 
-* the fit is kept only if halving every tolerance moves c by under 2e-6
+* make fits repeats this run at halved tolerances and a relaxed step limit
 option reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16
-tran 0.2n 17.8u 0 1n
-wrdata pole_coarse.txt clk inp inn bit v1p v1n v2p v2n
-
-option reltol=5e-5 abstol=5e-13 vntol=5e-7 chgtol=5e-17
-tran 0.2n 17.8u 0 1n
-wrdata pole_fine.txt clk inp inn bit v1p v1n v2p v2n
+tran 0.2n 17.8u 0 2n uic
+wrdata pole.txt ph1 ph2 inp inn bit v1p v1n v2p v2n
 .endc
 .end

@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from . import measure, report
-from .stimulus import LOCAL_FROM, SKIP, START, inputs_of
+from .stimulus import SKIP, START, inputs_of
 
 # ----------------------------------------------------------------------------
 # Modulator
@@ -109,19 +109,22 @@ def settle(folder):
 # ----------------------------------------------------------------------------
 
 FULL_SCALE = 0.70
-POLE_AGREEMENT = 2e-6
-POLE_VECTORS = ["clk", "inp", "inn", "bit", "v1p", "v1n", "v2p", "v2n"]
+POLE_DIGITS = 7
+POLE_VECTORS = ["ph1", "ph2", "inp", "inn", "bit", "v1p", "v1n", "v2p", "v2n"]
+# PH1 and PH2 cross half supply 5.1 ns into their half cycles, and the samples
+# are timed from 0.5 ns into them
+PHASE_LEAD = 4.6e-9
 
 
 def pole_fit(data, first, last):
     """b and c of both integrators over transitions first to last - 1, from
-    phase-end samples. Transition n runs from the state before rising edge n
-    to the state before rising edge n + 1; integ2 integrates the integ1 output
+    phase-end samples. Transition n runs from the state before cycle mark n
+    to the state before cycle mark n + 1; integ2 integrates the integ1 output
     held through PH1."""
-    time, clock = data["time"], data["clk"]
-    vdd = float(clock.max())
-    rising = measure.crossings(time, clock, vdd / 2, True)
-    falling = measure.crossings(time, clock, vdd / 2, False)
+    time = data["time"]
+    vdd = float(data["ph1"].max())
+    rising = measure.crossings(time, data["ph1"], vdd / 2, True) - PHASE_LEAD
+    falling = measure.crossings(time, data["ph2"], vdd / 2, True) - PHASE_LEAD
     start = measure.first_after(rising, START - 5e-9)
     zero = int(np.nonzero(rising == start)[0][0])
     if rising.size < zero + last + 1:
@@ -142,28 +145,50 @@ def pole_fit(data, first, last):
     return {"c1": c1, "b1": b1, "dac1": -dac1, "c2": c2, "b2": b2, "dac2": -dac2, "rms1": rms1, "rms2": rms2}
 
 
+def pole_figures(folder, name="pole.txt"):
+    fit = pole_fit(measure.read_wrdata(folder / name, POLE_VECTORS), SKIP, inputs_of().size)
+    order = ("c1", "b1", "rms1", "c2", "b2", "dac2", "rms2")
+    return {key: fit[key] for key in order}
+
+
 def pole(folder):
-    cycles = inputs_of().size
-    halves = {"_bare": (SKIP, LOCAL_FROM), "": (LOCAL_FROM + SKIP, cycles)}
-    coarse = measure.read_wrdata(folder / "pole_coarse.txt", POLE_VECTORS)
-    fine = measure.read_wrdata(folder / "pole_fine.txt", POLE_VECTORS)
+    """Figures rounded to the digits that the step-limit check holds."""
+    return {key: float(f"{value:.{POLE_DIGITS}g}") for key, value in pole_figures(folder).items()}
+
+
+# ----------------------------------------------------------------------------
+# Local-path charge
+# ----------------------------------------------------------------------------
+
+PATH_CYCLES = (4, 10)
+
+
+def path(folder):
+    """Charge ratio of each path against its network on ideal switches, from
+    the difference between a high and a low input level, over whole cycles
+    counted from PH2 rising edges."""
+    names = [f"v{kind}{stage}{level}#branch" for kind in "qr" for stage in "12" for level in "hl"]
+    data = measure.read_wrdata(folder / "path.txt", ["ph2", *names])
+    time = data["time"]
+    vdd = float(data["ph2"].max())
+    rising = measure.crossings(time, data["ph2"], vdd / 2, True)
+    first, last = PATH_CYCLES
+    if rising.size <= last:
+        raise measure.MeasureError(f"{rising.size} PH2 phases, {last + 1} needed")
+    window = (time >= rising[first]) & (time <= rising[last])
+    count = last - first
+
+    def charge(name):
+        return float(np.trapezoid(data[name][window], time[window])) / count
+
     figures = {}
-    for suffix, (first, last) in halves.items():
-        tight, loose = pole_fit(fine, first, last), pole_fit(coarse, first, last)
-        for stage in ("1", "2"):
-            moved = abs(tight["c" + stage] - loose["c" + stage])
-            if moved >= POLE_AGREEMENT:
-                # a rejected fit of the bare integrator only leaves the solver
-                # without that corner; the compensated pole is a row and fails
-                message = f"c{stage}{suffix} moved by {moved:.3g} when the tolerances were halved"
-                if suffix:
-                    print(f"note: fit not accepted, {message}")
-                    continue
-                raise measure.MeasureError(message)
-            figures[f"c{stage}{suffix}_tolerance"] = moved
-            names = ("c", "b", "rms") if stage == "1" else ("c", "b", "dac", "rms")
-            for name in names:
-                figures[f"{name}{stage}{suffix}"] = tight[name + stage]
+    for stage in "12":
+        circuit = charge(f"vq{stage}h#branch") - charge(f"vq{stage}l#branch")
+        ideal = charge(f"vr{stage}h#branch") - charge(f"vr{stage}l#branch")
+        if ideal == 0:
+            raise measure.MeasureError(f"path {stage} moves no charge on ideal switches")
+        figures[f"path{stage}_ratio"] = circuit / ideal
+        figures[f"path{stage}_charge_fc"] = -circuit * 1e15
     return figures
 
 
@@ -171,7 +196,7 @@ def pole(folder):
 # Entry
 # ----------------------------------------------------------------------------
 
-BENCHES = {"modulator": modulator, "pole": pole, "settle": settle}
+BENCHES = {"modulator": modulator, "path": path, "pole": pole, "settle": settle}
 
 
 def main(argv=None):

@@ -6,7 +6,9 @@
 Each integrator follows v[n+1] = c v[n] + b x[n]. The local path adds k v[n],
 so the compensated pole is c + k. The path is a T-network of unit MIMs whose
 shunt sets k; one set of units serves every corner, so k is held at no more
-than half of the smallest leakage 1 - c that any corner shows.
+than half of the smallest leakage 1 - c that any corner shows. The path bench
+measures the charge of each path on transistors against the same network on
+ideal switches, and the largest of those ratios scales the capacitor ratio.
 """
 
 import argparse
@@ -27,7 +29,7 @@ MIM_DENSITY = 1.5e-3         # F/m2, cap_cmim area term
 MIM_FRINGE = 40e-12          # F/m, cap_cmim perimeter term
 UNIT_SIDE = 1.14e-6          # m, smallest legal cap_cmim
 SHARE = 0.5                  # k at most this share of the smallest leakage
-MID_PARASITIC = 1.3e-15      # F, two switch junctions and 1 fF of wire on the middle node
+MID_WIRE = 1.0e-15           # F, wire on the middle node; the switch junctions are in the path ratio
 
 FEEDBACK = {1: 10.0e-12, 2: 0.5e-12}
 SAMPLING = {1: 2.0e-12, 2: 0.25e-12}
@@ -69,7 +71,7 @@ def shunt_capacitance(shunt_units):
     return mim(shunt_side(shunt_units), shunt_side(shunt_units)) if shunt_units else 0.0
 
 
-def t_network(shunt_units, unit=UNIT, parasitic=MID_PARASITIC):
+def t_network(shunt_units, unit=UNIT, parasitic=MID_WIRE):
     """Effective coupling capacitance of two series units with a shunt at the middle node."""
     return unit * unit / (2 * unit + shunt_capacitance(shunt_units) + parasitic)
 
@@ -86,15 +88,10 @@ def shunt_for(k_target, stage, scale=1.0, most=1000):
     raise ValueError(f"stage {stage}: no shunt up to {most} units brings k below {k_target:.3g}")
 
 
-def path_scale(fits, stage, shunt_units):
-    """Largest ratio of the k measured on transistors (compensated pole less
-    the bare one) to the capacitor ratio of the T-network it was measured
-    with (the fit's own shunt units, else shunt_units),
-    or 1 where no compensated pole was measured. The switches' charge moves
-    the sampled plate voltage with the signal, so the circuit's k runs above
-    the ratio and shifts with the corner; the largest ratio is kept."""
-    ratios = [(fit.compensated[stage] - getattr(fit, f"c{stage}")) / path_k(fit.units.get(stage, shunt_units), stage)
-              for fit in fits if fit.compensated.get(stage) is not None and getattr(fit, f"c{stage}") is not None]
+def path_scale(fits, stage):
+    """Largest path ratio that the path bench measured for the stage, or 1
+    where none was measured."""
+    ratios = [fit.ratios[stage] for fit in fits if fit.ratios.get(stage) is not None]
     if not ratios:
         return 1.0
     if min(ratios) <= 0:
@@ -138,11 +135,10 @@ class Fit:
     c2: float
     compensated: dict = field(default_factory=dict)
     units: dict = field(default_factory=dict)
+    ratios: dict = field(default_factory=dict)
 
 
-def solve(fits, share=SHARE, present=None):
-    """present gives the shunt units of each stage under which the fits'
-    compensated poles were measured."""
+def solve(fits, share=SHARE):
     if not fits:
         raise ValueError("no corner fits to solve from")
     result = {"corners": [fit.corner for fit in fits]}
@@ -155,7 +151,7 @@ def solve(fits, share=SHARE, present=None):
             raise ValueError(f"stage {stage}: a pole without the local path already exceeds 1")
         smallest = min(1 - c for c in poles)
         target = share * smallest
-        scale = path_scale(fits, stage, present[stage]) if present else 1.0
+        scale = path_scale(fits, stage)
         units = shunt_for(target, stage, scale)
         k = path_k(units, stage, scale)
         result[f"stage{stage}"] = {
@@ -166,6 +162,9 @@ def solve(fits, share=SHARE, present=None):
             "k": k,
             "compensated": {fit.corner: getattr(fit, f"c{stage}") + k for fit in fits
                             if getattr(fit, f"c{stage}") is not None},
+            # compensated less bare pole, both fitted on one stimulus, under the units then present
+            "fitted_k": {fit.corner: fit.compensated[stage] - getattr(fit, f"c{stage}") for fit in fits
+                         if fit.compensated.get(stage) is not None and getattr(fit, f"c{stage}") is not None},
         }
     complete = [fit for fit in fits if None not in (fit.b1, fit.c1, fit.b2, fit.c2)]
     if not complete:
@@ -203,7 +202,7 @@ def capacitor_file(result):
         lines += [
             f"* stage {stage}: smallest leakage {solved['smallest_leakage']:.4g}, "
             f"k {solved['k']:.4g} (target {solved['k_target']:.4g}), "
-            f"{solved['scale']:.3f} times the capacitor ratio, shunt of {solved['shunt_units']} units",
+            f"path ratio {solved['scale']:.3f}, shunt of {solved['shunt_units']} units",
             f".subckt lpcaps{stage} INPLATE MID OUTPLATE VSS",
             unit_lines("CA", "MID", "INPLATE"),
             unit_lines("CB", "OUTPLATE", "MID"),
@@ -228,7 +227,8 @@ def read_fits(path):
                 raise ValueError(f"{path}: corner {row.get('corner')} has a missing or non-numeric fit")
         compensated = {stage: row.get(f"c{stage}_compensated") for stage in (1, 2)}
         units = {stage: row[f"shunt_units{stage}"] for stage in (1, 2) if f"shunt_units{stage}" in row}
-        fits.append(Fit(row["corner"], *values, compensated, units))
+        ratios = {stage: row.get(f"path{stage}_ratio") for stage in (1, 2)}
+        fits.append(Fit(row["corner"], *values, compensated, units, ratios))
     return fits
 
 
@@ -253,10 +253,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="solve the local-path units from integrator fits")
     parser.add_argument("fits", help="JSON list of {corner, b1, c1, b2, c2} without the local paths")
     parser.add_argument("--out", default="spice/lpcaps.spice")
-    parser.add_argument("--present", default="spice/lpcaps.spice",
-                        help="capacitor file under which the compensated poles were measured")
     args = parser.parse_args(argv)
-    result = solve(read_fits(args.fits), present=present_units(args.present))
+    result = solve(read_fits(args.fits))
     Path(args.out).write_text(capacitor_file(result))
     print(json.dumps(result, indent=2))
     return 0

@@ -2,10 +2,10 @@
 # stimulus.py                  pole bench input and bit sequences
 # ----------------------------------------------------------------------------
 """Writes benches/pole_stimulus.spice: the input and DAC bit sequences that
-the pole bench applies open-loop, and the enable that turns the local paths
-on halfway. The bits come from the ideal loop run on the same input, so both
-integrator states stay bounded without the comparator, while the input steps
-between +0.6 FS and -0.6 FS to drive the states to both signs in each half."""
+the pole bench applies open-loop. The bits come from the ideal loop run on
+the same input, so both integrator states stay bounded without the
+comparator, while the input steps between +0.6 FS and -0.6 FS to drive the
+states to both signs."""
 
 import argparse
 import sys
@@ -18,13 +18,12 @@ FULL_SCALE = 0.70
 COMMON_MODE = 0.60
 EDGE = 1e-9
 START = 5.1e-6
+RAMP = 1e-6
 
 B1, B2, DAC2 = 0.2, 0.5, 0.2
 SEGMENTS = [(0.6, 16), (-0.6, 16), (0.6, 16), (-0.6, 16)]
 
-# local paths off for cycles [0, LOCAL_FROM), on after; the first two
-# transitions of each half are left out of the fits
-LOCAL_FROM = 32
+# the first two transitions are left out of the fits
 SKIP = 2
 
 # Reset is released PRE cycles before START. In those cycles the input
@@ -55,8 +54,10 @@ def pwl(times_values):
 
 
 def steps(start, levels, change_at):
-    """PWL points of a level sequence that changes change_at seconds into each cycle."""
-    points = [(0.0, levels[0])]
+    """PWL points of a level sequence that changes change_at seconds into each
+    cycle. Every level ramps up from 0 V with the supply, so that no source
+    forward-biases a junction of the unpowered circuit."""
+    points = [(0.0, 0.0), (RAMP, levels[0])]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
             moment = start + index * PERIOD + change_at
@@ -78,11 +79,6 @@ def stimulus(first_cycle_start):
     complement = steps(first_cycle_start, ["0" if bit > 0 else "{vdd}" for bit in bits], change)
     plus = steps(first_cycle_start, [COMMON_MODE + u * FULL_SCALE / 2 for u in inputs], change)
     minus = steps(first_cycle_start, [COMMON_MODE - u * FULL_SCALE / 2 for u in inputs], change)
-
-    # the enable moves in mid-PH1, where the local-path phases and their idle levels agree
-    local = ["0"] * (PRE + LOCAL_FROM) + ["{vdd}"] * (len(bits) - PRE - LOCAL_FROM)
-    enable = steps(first_cycle_start, local, change)
-    disable = steps(first_cycle_start, ["{vdd}" if level == "0" else "0" for level in local], change)
     lines = [
         "* " + "-" * 76,
         "* pole_stimulus.spice         pole bench input and DAC bits",
@@ -98,8 +94,6 @@ def stimulus(first_cycle_start):
         f"vbitb  bitb_source 0 {pwl(complement)}",
         f"vinp   inp_source 0 {pwl(plus)}",
         f"vinn   inn_source 0 {pwl(minus)}",
-        f"vlpen  lpen_source 0 {pwl(enable)}",
-        f"vlpdis lpdis_source 0 {pwl(disable)}",
         "",
     ]
     return "\n".join(lines), bits, inputs

@@ -15,9 +15,9 @@ xbias    IBIAS1 IBIAS2 VCMX VCMO RSTB RST RSTN VDD VSS bias
 
 * loop
 xint1    INP INN BOTP BOTN V1P V1N PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB
-+        PH1 PH1B PH2 PH2B RST RSTN VCMX VCMO IBIAS1 VDD VSS integ1
++        PH1 PH2 PH1D PH1DB PH2D PH2DB RST RSTN VCMX VCMO IBIAS1 VDD VSS integ1
 xint2    V1P V1N DACP DACN V2P V2N PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB
-+        PH1 PH1B PH2 PH2B RST RSTN VCMX VCMO IBIAS2 VDD VSS integ2
++        PH1 PH2 PH1D PH1DB PH2D PH2DB RST RSTN VCMX VCMO IBIAS2 VDD VSS integ2
 xcompare V2P V2N PH1 DOUT DB VDD VSS comparator
 xdac     DOUT DB PH2D PH2DB VREFP VREFN BOTP BOTN DACP DACN VDD VSS dac
 

@@ -5,7 +5,7 @@
 * V1P - V1N and falls with DACP - DACN.
 
 .subckt integ2 V1P V1N DACP DACN OUTP OUTN PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB
-+ LP1 LP1B LP2 LP2B RST RSTN VCMX VCMO IBIAS VDD VSS
++ LP1 LP2 LP1D LP1DB LP2D LP2DB RST RSTN VCMX VCMO IBIAS VDD VSS
 
 * ----------------------------------------------------------------------------
 * Amplifier and common-mode loop
@@ -49,8 +49,8 @@ xcfn    SN OUTN cap_cmim w=18.2u l=18.2u m=1
 * Leakage-compensating local paths
 * ----------------------------------------------------------------------------
 
-xlpp    OUTP INPLATEP MIDP OUTPLATEP SP LP1 LP1B LP2 LP2B VCMX VCMO VDD VSS localpath
-xlpn    OUTN INPLATEN MIDN OUTPLATEN SN LP1 LP1B LP2 LP2B VCMX VCMO VDD VSS localpath
+xlpp    OUTP INPLATEP MIDP OUTPLATEP SP LP1 LP2 LP1D LP1DB LP2D LP2DB VCMX VCMO VDD VSS localpath
+xlpn    OUTN INPLATEN MIDN OUTPLATEN SN LP1 LP2 LP1D LP1DB LP2D LP2DB VCMX VCMO VDD VSS localpath
 xlcp    INPLATEP MIDP OUTPLATEP VSS lpcaps2
 xlcn    INPLATEN MIDN OUTPLATEN VSS lpcaps2
 

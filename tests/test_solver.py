@@ -35,7 +35,7 @@ def test_local_coefficient_rejects_bad_fits(b, c):
 
 def test_t_network_shrinks_with_the_shunt():
     none, some = solver.t_network(0), solver.t_network(10)
-    assert none == pytest.approx(solver.UNIT ** 2 / (2 * solver.UNIT + solver.MID_PARASITIC))
+    assert none == pytest.approx(solver.UNIT ** 2 / (2 * solver.UNIT + solver.MID_WIRE))
     assert some < none / 4
     # one square shunt of 100 units has a tenth of their perimeter
     assert solver.shunt_capacitance(100) == pytest.approx(
@@ -97,17 +97,13 @@ def test_generated_file_lists_each_unit(tmp_path):
         assert " m=1" in block and " m=2" not in block
 
 
-def test_measured_path_gain_scales_the_units_in_both_orders():
-    present = {1: 2, 2: 23}
-    measured = {1: 2.0 * solver.path_k(2, 1), 2: 1.5 * solver.path_k(23, 2)}
-    weak = solver.Fit("weak", 0.2, 0.99980, 0.5, 0.99940,
-                      {1: 0.99980 + measured[1] / 2, 2: 0.99940 + measured[2] / 3})
-    strong = solver.Fit("strong", 0.2, 0.99990, 0.5, 0.99970,
-                        {1: 0.99990 + measured[1], 2: 0.99970 + measured[2]})
-    for order in ([weak, strong], [strong, weak]):
-        result = solver.solve(order, present=present)
-        assert result["stage1"]["scale"] == pytest.approx(2.0, rel=1e-9)
-        assert result["stage2"]["scale"] == pytest.approx(1.5, rel=1e-9)
+def test_largest_path_ratio_scales_the_units_in_both_orders():
+    low = solver.Fit("low", 0.2, 0.99980, 0.5, 0.99940, ratios={1: 0.97, 2: 1.20})
+    high = solver.Fit("high", 0.2, 0.99990, 0.5, 0.99970, ratios={1: 1.40, 2: 1.05})
+    for order in ([low, high], [high, low]):
+        result = solver.solve(order)
+        assert result["stage1"]["scale"] == pytest.approx(1.40, rel=1e-12)
+        assert result["stage2"]["scale"] == pytest.approx(1.20, rel=1e-12)
         for stage in (1, 2):
             solved = result[f"stage{stage}"]
             scale = solved["scale"]
@@ -116,10 +112,24 @@ def test_measured_path_gain_scales_the_units_in_both_orders():
             assert solved["shunt_units"] > solver.shunt_for(solved["k_target"], stage)
 
 
-def test_a_path_that_lowers_the_pole_is_rejected():
-    fit = solver.Fit("tt", 0.2, 0.9999, 0.5, 0.9998, {1: 0.99985, 2: 0.99990})
+def test_fitted_k_is_compensated_less_bare():
+    fit = solver.Fit("tt", 0.2, 0.9999, 0.5, 0.9998, {1: 0.99993, 2: 0.99982}, ratios={1: 1.0, 2: 1.0})
+    result = solver.solve([fit])
+    assert result["stage1"]["fitted_k"]["tt"] == pytest.approx(3e-5, rel=1e-6)
+    assert result["stage2"]["fitted_k"]["tt"] == pytest.approx(2e-5, rel=1e-6)
+
+
+def test_a_path_ratio_that_lowers_the_pole_is_rejected():
+    fit = solver.Fit("tt", 0.2, 0.9999, 0.5, 0.9998, ratios={1: 1.0, 2: -0.1})
     with pytest.raises(ValueError):
-        solver.solve([fit], present={1: 2, 2: 23})
+        solver.solve([fit])
+
+
+def test_path_ratios_are_read_from_the_fits(tmp_path):
+    path = tmp_path / "fits.json"
+    path.write_text(json.dumps([{"corner": "tt", "b1": 0.2, "c1": 0.9999, "b2": 0.5, "c2": 0.9998,
+                                 "path1_ratio": 0.97, "path2_ratio": 1.0}]))
+    assert solver.read_fits(path)[0].ratios == {1: 0.97, 2: 1.0}
 
 
 def test_present_units_are_read_back(tmp_path):
