@@ -86,10 +86,10 @@ def figures_of(log):
     return found
 
 
-def signoff_sim(bench, corner, folder, extra=()):
+def signoff_sim(bench, corner, folder, extra=(), jobs=1):
     """signoff sim exits non-zero when a row is missed, which a pole above 1
     may be, so only the post logs decide."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", str(jobs),
                "--out", str(folder), *extra]
     done = subprocess.run(command, capture_output=True, text=True)
     logs = sorted((folder / "spec" / bench).glob("*/post.log"))
@@ -158,7 +158,7 @@ def main(argv=None):
     rows = []
     for corner in args.corners.split(","):
         ratios = path_ratios(corner)
-        logs = signoff_sim("pole", corner, OUT / f"pole_{corner}")
+        logs = signoff_sim("pole", corner, OUT / f"pole_{corner}", jobs=args.jobs)
         for log in logs:
             row = row_of(log.parent, figures_of(log), ratios, units, args.jobs)
             rows.append(row)

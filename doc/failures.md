@@ -41,3 +41,15 @@ was seen, its cause and the fix that was taken. All runs are on schematics.
 | 3.5 | Nodes inside the dac's NAND and NOR stacks reached 1.38 V and -0.18 V | The stack nodes floated while D changed in PH1 and were pumped past the rails through the gate overlap | Decode rebuilt as transmission gates that pass PH2D or PH2DB under D and DB, with a pull device that holds each switch off; no node of the decode floats |
 | 3.6 | At ss_cold, halving the tolerances moved the bare c1 by 4.4e-6, and at ss, -40 C, 1.32 V the bare c2 by 3.7e-6, both over 2e-6 | At the ss process the bare integrators' transitions after large steps leave fit residuals of up to a few tenths of a millivolt, which the linear model cannot hold and which move with the tolerance | Not fixed. The pole bench prints no bare fit that fails acceptance, and the solver takes each stage only from corners with an accepted fit |
 | 3.7 | The output common mode of integ1 crept from 0.48 V to 0.60 V over about ten cycles after the reset release | Not isolated; the common mode settles once the clock has run for about ten cycles out of reset | The pole bench releases reset 12 cycles before the first fitted cycle, with the input at the selected reference so that both states stay near zero |
+
+## 4. Local paths and pole fits
+
+The runs below were made on schematics with the lpcaps file of section 3 (a shunt of 3 units in lpcaps1 and 520 units in lpcaps2). The pole bench now fits one run with the local paths on from the start, and `make fits` repeats that run with the paths idle and at halved tolerances, so the fits with and without the paths share one stimulus.
+
+| No. | Seen | Cause | Fix |
+|---|---|---|---|
+| 4.1 | A local path driven from a DC level into a held virtual ground moved 1.11 (ss_cold) to 1.28 (ff_hot) times the charge of its network on ideal switches | The input-plate switches opened with the middle and output-plate switches, so their signal-dependent channel charge reached the middle node while it was still held | The input-plate switches run on PH1D and PH2D (new ports PH1D, PH1DB, PH2D, PH2DB of localpath, and local-path phase ports LP1, LP2, LP1D, LP1DB, LP2D, LP2DB of integ1 and integ2). The path bench gives 0.9717 and 0.9988 (tt), 0.9751 and 0.9998 (ss_cold), 0.9698 and 0.9986 (ff_hot) for paths 1 and 2. Path 1 stays below 1 because the switch junctions add to the 1 fF of wire on its middle node, which the solver now takes through the ratio |
+| 4.2 | The first path bench stopped with "Timestep too small" at the first PH1 edge at ss_cold and ff_hot | The abrupt switching of ngspice's sw model in the reference network on ideal switches | The reference switches are smooth conductances (100 ohm on, 10 Tohm off) |
+| 4.3 | The pole bench reached its operating point only through ngspice's transient fallback | An operating point with the summing, middle and latch nodes floating | The run starts with uic from a 0 V supply, with the references and the stimulus ramping up with it. No run log of the pole or path bench shows "Transient op finished" |
+| 4.4 | With one stimulus for both fits, c2 rose by 3.1e-5 (tt) and 5.3e-5 (tt, -40 C, 1.32 V) when the paths were turned on, while the path bench puts k2 at 8.9e-6. c2 with its path is 1.000016 (tt, -40 C, 1.32 V) and 1.000024 (ff, -40 C, 1.32 V). Stage 1 agrees with its bench (4.1e-5 and 3.9e-5 against 3.9e-5) | At tt, -40 C, 1.32 V, with the series unit CA of lpcaps2 taken out, the path switches alone still raise c2 from 0.9999630 to 1.0000068, by 2.9e-5 with only the input-plate switches running and by 3.6e-5 with only the middle and output-plate switches running. The network itself adds 9.3e-6, as the path bench predicts. The excess is therefore no fit bias of the two halves of the run, and no shunt can remove it. A few femtofarads switched on the output and summing nodes of integ2 move its fitted pole by some 3e-5, against 3e-7 to 5e-7 in integ1, whose Cf is 20 times larger | Not fixed. The bare leakage of integ2 at the highest-gain condition (3.7e-5) is below what its local path disturbs, so the path cannot be kept under half of it. Lowering OTA2's gain to 60 dB would raise that leakage to about 7e-4 and leave room for the path, at the cost of the gain margin. Removing local path 2 instead leaves c2 at its bare value, which meets the rows |
+| 4.5 | One pole run takes 240 s to 300 s of ngspice user time at tt, against 150 s | 82 % of the 71,900 time points fall in the first 10 ns of a half cycle, where the phases switch (median step 5 ps), so the tolerances and not the 2 ns step limit set the step. Removing the bench's clock marker source, whose edges were extra breakpoints, left the run at 283 s | Not fixed. The halved-tolerance runs moved to `make fits`, so CI holds one run per condition |
