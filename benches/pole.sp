@@ -107,7 +107,7 @@ set wr_vecnames
 
 * make fits repeats this run at halved tolerances and a relaxed step limit
 option reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16
-tran 0.2n 17.8u 0 2n uic
+tran 0.2n 17.8u 0 1n uic
 wrdata pole.txt ph1 ph2 inp inn bit v1p v1n v2p v2n
 .endc
 .end

@@ -109,7 +109,7 @@ def settle(folder):
 # ----------------------------------------------------------------------------
 
 FULL_SCALE = 0.70
-POLE_DIGITS = 7
+POLE_DIGITS = 6
 POLE_VECTORS = ["ph1", "ph2", "inp", "inn", "bit", "v1p", "v1n", "v2p", "v2n"]
 # PH1 and PH2 cross half supply 5.1 ns into their half cycles, and the samples
 # are timed from 0.5 ns into them
