@@ -44,12 +44,13 @@ was seen, its cause and the fix that was taken. All runs are on schematics.
 
 ## 4. Local paths and pole fits
 
-The runs below were made on schematics with the lpcaps file of section 3 (a shunt of 3 units in lpcaps1 and 520 units in lpcaps2). The pole bench now fits one run with the local paths on from the start, and `make fits` repeats that run with the paths idle and at halved tolerances, so the fits with and without the paths share one stimulus.
+The runs below were made on schematics with the lpcaps file of section 3 (a shunt of 3 units in lpcaps1 and 520 units in lpcaps2). The pole bench now fits one run with the local paths on from the start, and `make fits` repeats that run with the paths idle and at halved tolerances, so the fits with and without the paths share one stimulus. The solver takes k from the capacitor ratio scaled by the largest ratio of the path bench, and not from the difference of the two fits, because for integ2 that difference follows other effects than the path's charge (4.4).
 
 | No. | Seen | Cause | Fix |
 |---|---|---|---|
-| 4.1 | A local path driven from a DC level into a held virtual ground moved 1.11 (ss_cold) to 1.28 (ff_hot) times the charge of its network on ideal switches | The input-plate switches opened with the middle and output-plate switches, so their signal-dependent channel charge reached the middle node while it was still held | The input-plate switches run on PH1D and PH2D (new ports PH1D, PH1DB, PH2D, PH2DB of localpath, and local-path phase ports LP1, LP2, LP1D, LP1DB, LP2D, LP2DB of integ1 and integ2). The path bench gives 0.9717 and 0.9988 (tt), 0.9751 and 0.9998 (ss_cold), 0.9698 and 0.9986 (ff_hot) for paths 1 and 2. Path 1 stays below 1 because the switch junctions add to the 1 fF of wire on its middle node, which the solver now takes through the ratio |
+| 4.1 | A local path driven from a DC level into a held virtual ground moved 1.11 (ss_cold) to 1.28 (ff_hot) times the charge of its network on ideal switches | The input-plate switches opened with the middle and output-plate switches, so their signal-dependent channel charge reached the middle node while it was still held | The input-plate switches run on PH1D and PH2D (new ports PH1D, PH1DB, PH2D, PH2DB of localpath, and local-path phase ports LP1, LP2, LP1D, LP1DB, LP2D, LP2DB of integ1 and integ2). The path bench gives 0.9717 and 0.9988 (tt), 0.9751 and 0.9998 (ss_cold), 0.9698 and 0.9986 (ff_hot) for paths 1 and 2. Path 1 stays below 1 because the switch junctions add to the 1 fF of wire on its middle node, which the solver now takes through the ratio. Halving the bench's reltol and time step moves the ratios by 3e-4 and 4e-4 |
 | 4.2 | The first path bench stopped with "Timestep too small" at the first PH1 edge at ss_cold and ff_hot | The abrupt switching of ngspice's sw model in the reference network on ideal switches | The reference switches are smooth conductances (100 ohm on, 10 Tohm off) |
 | 4.3 | The pole bench reached its operating point only through ngspice's transient fallback | An operating point with the summing, middle and latch nodes floating | The run starts with uic from a 0 V supply, with the references and the stimulus ramping up with it. No run log of the pole or path bench shows "Transient op finished" |
-| 4.4 | With one stimulus for both fits, c2 rose by 3.1e-5 (tt) and 5.3e-5 (tt, -40 C, 1.32 V) when the paths were turned on, while the path bench puts k2 at 8.9e-6. c2 with its path is 1.000016 (tt, -40 C, 1.32 V) and 1.000024 (ff, -40 C, 1.32 V). Stage 1 agrees with its bench (4.1e-5 and 3.9e-5 against 3.9e-5) | At tt, -40 C, 1.32 V, with the series unit CA of lpcaps2 taken out, the path switches alone still raise c2 from 0.9999630 to 1.0000068, by 2.9e-5 with only the input-plate switches running and by 3.6e-5 with only the middle and output-plate switches running. The network itself adds 9.3e-6, as the path bench predicts. The excess is therefore no fit bias of the two halves of the run, and no shunt can remove it. A few femtofarads switched on the output and summing nodes of integ2 move its fitted pole by some 3e-5, against 3e-7 to 5e-7 in integ1, whose Cf is 20 times larger | Not fixed. The bare leakage of integ2 at the highest-gain condition (3.7e-5) is below what its local path disturbs, so the path cannot be kept under half of it. Lowering OTA2's gain to 60 dB would raise that leakage to about 7e-4 and leave room for the path, at the cost of the gain margin. Removing local path 2 instead leaves c2 at its bare value, which meets the rows |
-| 4.5 | One pole run takes 240 s to 300 s of ngspice user time at tt, against 150 s | 82 % of the 71,900 time points fall in the first 10 ns of a half cycle, where the phases switch (median step 5 ps), so the tolerances and not the 2 ns step limit set the step. Removing the bench's clock marker source, whose edges were extra breakpoints, left the run at 283 s | Not fixed. The halved-tolerance runs moved to `make fits`, so CI holds one run per condition |
+| 4.4 | With one stimulus for both fits, c2 rose by 3.1e-5 (tt) and 5.3e-5 (tt, -40 C, 1.32 V) when the paths were turned on, while the path bench puts k2 at 8.9e-6. c2 with its path is 1.000016 (tt, -40 C, 1.32 V) and 1.000024 (ff, -40 C, 1.32 V). Stage 1 agrees with its bench (4.1e-5 and 3.9e-5 against 3.9e-5) | At tt, -40 C, 1.32 V the fitted c2 follows femtofarads on integ2's output and summing nodes rather than the path's charge. With the series unit CA of lpcaps2 taken out, the path switches alone raise c2 from 0.9999630 (paths idle) to 1.0000068, by 2.9e-5 with only the input-plate switches running and by 3.6e-5 with only the middle and output-plate switches running, while the network itself adds 9.3e-6 as the path bench predicts. With local path 2 left out of integ2 altogether, c2 is 1.0000065 there, and 1.000015 at ff, -40 C, 1.32 V. An integrator without positive feedback has c below 1, so at this condition the fit of integ2 carries an error of some 4e-5, above its bare leakage. The same changes move c1 by 3e-7 to 5e-7 | Not fixed. No shunt, and no removal of the path, brings c2 below 1 at tt, -40 C, 1.32 V. Either the integ2 fit is made to resolve 1e-5 at the highest-gain condition, or OTA2's gain is lowered toward 60 dB, which raises the bare leakage to about 7e-4, well above that error |
+| 4.5 | One pole run takes 240 s to 300 s of ngspice user time at tt, against 150 s | 82 % of the 71,900 time points fall in the first 10 ns of a half cycle, where the phases switch (median step 5 ps), so the tolerances and not the 2 ns step limit set the step. Removing the bench's clock marker source, whose edges were extra breakpoints, left the run at 283 s, and step limits of 1 ns, 2 ns and 4 ns gave 284 s, 283 s and 282 s | Not fixed. The halved-tolerance runs moved to `make fits`, so CI holds one run per condition |
+| 4.6 | At tt, relaxing the step limit of the pole run from 2 ns to 4 ns moved c2 by 2.2e-6 and b2 by 4.2e-6 | The limit still acts between the phase edges, where the integrators settle | The run keeps the 1 ns limit and prints its figures to six digits. Relaxed to 2 ns it moves c1 by 2.0e-7, c2 by 6.8e-7 and b2 by 9.2e-7, each within its last printed digit |
