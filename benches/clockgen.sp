@@ -58,10 +58,10 @@ xi2ts1  low  low  ph2  0 nswitch
 xi2ts2  low  low  ph2  0 nswitch
 
 * local paths, two per integrator, plates held at their levels
-xlp1 mid mid  low  low  low ph1 ph1b ph2 ph2b low mid vddl 0 localpath
-xlp2 mid mid  low  low  low ph1 ph1b ph2 ph2b low mid vddl 0 localpath
-xlp3 mid mid  low  low  low ph1 ph1b ph2 ph2b low mid vddl 0 localpath
-xlp4 mid mid  low  low  low ph1 ph1b ph2 ph2b low mid vddl 0 localpath
+xlp1 mid mid  low  low  low ph1 ph2 ph1d ph1db ph2d ph2db low mid vddl 0 localpath
+xlp2 mid mid  low  low  low ph1 ph2 ph1d ph1db ph2d ph2db low mid vddl 0 localpath
+xlp3 mid mid  low  low  low ph1 ph2 ph1d ph1db ph2d ph2db low mid vddl 0 localpath
+xlp4 mid mid  low  low  low ph1 ph2 ph1d ph1db ph2d ph2db low mid vddl 0 localpath
 
 * SC common-mode loops, taken as four mid-rail gates per phase per integrator
 xcm1  mid mid ph1 ph1b vddl 0 tgate
