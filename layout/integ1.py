@@ -28,14 +28,16 @@ SIZES = {
     "MPIN":     ("pmos", 10.0, 0.5,  2),   # MPINP, MPINN in two pieces each
     "MNSINK":   ("nmos", 30.0, 2.0,  5),   # MNSINKP, MNSINKN in four pieces each
     "MNCAS":    ("nmos", 10.0, 0.5,  2),   # MNCASP, MNCASN in two pieces each
-    "MNAUX":    ("nmos",  5.0, 1.0,  1),
+    "MNAUX":    ("nmos",  0.5, 3.0,  1),
     "MPAUX":    ("pmos",  1.0, 1.0,  1),
-    "MPCAS":    ("pmos", 40.0, 1.0,  8),   # MPCASP, MPCASN in two pieces each
+    "MPLS":     ("pmos", 20.0, 0.5,  4),
+    "MPLB":     ("pmos",  1.0, 1.0,  1),
+    "MPCAS":    ("pmos", 40.0, 1.0,  8),   # MPCASP, MPCASN in four pieces each
     "MPSRC":    ("pmos", 32.0, 2.0,  8),   # MPSRCP, MPSRCN in two pieces each
     "MPBN":     ("pmos",  2.0, 1.0,  1),
     "MNBN":     ("nmos",  6.0, 2.0,  1),
     "MNBPC":    ("nmos",  6.0, 2.0,  1),
-    "MPBPC":    ("pmos",  1.0, 2.0,  1),
+    "MPBPC":    ("pmos",  2.0, 2.0,  1),
     "MNBCM":    ("nmos",  6.0, 2.0,  1),
     "MPBCM":    ("pmos",  8.0, 2.0,  1),
     # switches
@@ -327,8 +329,8 @@ class Mims:
         self.rows.append([])
         return len(self.rows) - 1
 
-    def unit(self, row, x, side, top, bottom, name, strap=True):
-        self.rows[row].append(dict(x=x, side=side, top=top, bottom=bottom, name=name, strap=strap))
+    def unit(self, row, x, side, top, bottom, name):
+        self.rows[row].append(dict(x=x, side=side, top=top, bottom=bottom, name=name))
 
     def draw(self, bottom):
         canvas, y = self.canvas, bottom
@@ -374,10 +376,8 @@ class Mims:
         canvas.via("Via4", centre, bus_y, unit["top"])
         canvas.via("TopVia1", centre, bus_y, unit["top"])
         reach = y + side + 0.06 if side < 3.0 else y + 2.0
-        if unit["strap"]:
-            canvas.box("TopMetal1", centre - 0.82, bus_y - 0.82, centre + 0.82, reach, unit["top"])
-        else:
-            canvas.box("TopMetal1", centre - 0.82, bus_y - 0.82, centre + 0.82, bus_y + 0.82, unit["top"])
+        canvas.box("TopMetal1", centre - 0.82, bus_y - 0.82, centre + 0.82, bus_y + 0.82, unit["top"])
+        canvas.box("TopMetal1", centre - 0.82, bus_y + 0.82, centre + 0.82, reach, unit["top"])
         if side < 3.0:
             canvas.box("TopMetal1", centre - 0.82, y - 0.06, centre + 0.82, reach)
 
@@ -412,18 +412,18 @@ CAP_NETS = {               # top plate, bottom plate
     "N": ("SN",   "OUTN"),
     "D": ("VSS",  "VSS"),
 }
-OPEN_STRAPS = set()        # units drawn without their top-plate strap
 CAP_GAP = 3.0
 
 OTA_PORTS = ["INP", "INN", "OUTP", "OUTN", "CMC", "VBCM", "IBIAS", "VDD", "VSS"]
-OTA_NETS = OTA_PORTS + ["TAIL", "FOLDP", "FOLDN", "GCP", "GCN", "SRCP", "SRCN", "VBN", "VBPC"]
+OTA_NETS = OTA_PORTS + ["TAIL", "FOLDP", "FOLDN", "GCP", "GCN", "SRCP", "SRCN", "VBN", "VBPC",
+                        "LSP", "LSN"]
 OTA_IN_INTEG1 = {"INP": "SP", "INN": "SN", "OUTP": "OUTN", "OUTN": "OUTP"}
 
 TRUNK_ORDER = ["SP", "VDD", "SN", "VSS", "OUTP", "IBIAS", "OUTN", "VBCM", "CMC", "VCMO", "TOPP",
                "VCMX", "TOPN", "BOTP", "INP", "BOTN", "INN", "CMTOPP", "CMBOTP", "CMTOPN", "CMBOTN"]
 
 INTEG1_PORTS = ["INP", "INN", "BOTP", "BOTN", "OUTP", "OUTN", "PH1", "PH1B", "PH1D", "PH1DB",
-                "PH2", "PH2B", "PH2D", "PH2DB", "LP1", "LP1B", "LP2", "LP2B", "RST", "RSTN",
+                "PH2", "PH2B", "PH2D", "PH2DB", "LP1", "LP2", "LP1D", "LP1DB", "LP2D", "LP2DB", "RST", "RSTN",
                 "VCMX", "VCMO", "IBIAS", "VDD", "VSS"]
 
 
@@ -463,25 +463,32 @@ def draw_ota(cell, nets, dx, dy):
     ota.mos(1, "MNCAS",     44.66, "OUTN", "GCN", "FOLDN", "VSS")  # MNCASN
     ota.mos(1, "MNCAS",     48.22, "OUTP", "GCP", "FOLDP", "VSS")  # MNCASP
     ota.tap(1,   51.78, "VSS")
-    ota.mos(1, "MNAUX",     54.28, "GCP", "FOLDP", "VSS", "VSS")  # MNAUXP
-    ota.mos(1, "MNAUX",     57.46, "GCN", "FOLDN", "VSS", "VSS")  # MNAUXN
-    ota.tap(1,   60.64, "VSS")
+    ota.mos(1, "MNAUX",     54.28, "GCP", "LSP", "VSS", "VSS")  # MNAUXP
+    ota.mos(1, "MNAUX",     59.46, "GCN", "LSN", "VSS", "VSS")  # MNAUXN
+    ota.tap(1,   64.64, "VSS")
 
     ota.tap(2,   20.00, "VDD")
     ota.mos(2, "MPBN",      22.50, "VBN", "IBIAS", "VDD", "VDD")
     ota.mos(2, "MPAUX",     25.68, "GCP", "IBIAS", "VDD", "VDD")  # MPAUXP
     ota.mos(2, "MPREF",     28.86, "IBIAS", "IBIAS", "VDD", "VDD")
     ota.mos(2, "MPTAIL",    32.04, "TAIL", "IBIAS", "VDD", "VDD")
-    ota.mos(2, "MPAUX",     49.02, "GCN", "IBIAS", "VDD", "VDD")  # MPAUXN
-    ota.mos(2, "MPBPC",     52.20, "VBPC", "VBPC", "VDD", "VDD")
-    ota.mos(2, "MPBCM",     56.38, "VBCM", "VBCM", "VDD", "VDD")
-    ota.tap(2,   60.56, "VDD")
-    ota.tap(2,   65.06, "TAIL")
-    ota.mos(2, "MPIN",      67.56, "FOLDN", "INP", "TAIL", "TAIL")  # MPINP
-    ota.mos(2, "MPIN",      71.12, "FOLDP", "INN", "TAIL", "TAIL")  # MPINN
-    ota.mos(2, "MPIN",      74.68, "FOLDP", "INN", "TAIL", "TAIL")  # MPINN
-    ota.mos(2, "MPIN",      78.24, "FOLDN", "INP", "TAIL", "TAIL")  # MPINP
-    ota.tap(2,   81.80, "TAIL")
+    ota.tap(2,   49.02, "VDD")
+    ota.mos(2, "MPAUX",     51.52, "GCN", "IBIAS", "VDD", "VDD")  # MPAUXN
+    ota.mos(2, "MPBPC",     54.70, "VBPC", "VBPC", "VDD", "VDD")
+    ota.mos(2, "MPBCM",     58.88, "VBCM", "VBCM", "VDD", "VDD")
+    ota.mos(2, "MPLB",      63.06, "LSP", "IBIAS", "VDD", "VDD")  # MPLBP
+    ota.mos(2, "MPLB",      66.24, "LSN", "IBIAS", "VDD", "VDD")  # MPLBN
+    ota.tap(2,   69.42, "VDD")
+    ota.tap(2,   73.92, "TAIL")
+    ota.mos(2, "MPIN",      76.42, "FOLDN", "INP", "TAIL", "TAIL")  # MPINP
+    ota.mos(2, "MPIN",      79.98, "FOLDP", "INN", "TAIL", "TAIL")  # MPINN
+    ota.mos(2, "MPIN",      83.54, "FOLDP", "INN", "TAIL", "TAIL")  # MPINN
+    ota.mos(2, "MPIN",      87.10, "FOLDN", "INP", "TAIL", "TAIL")  # MPINP
+    ota.tap(2,   90.66, "TAIL")
+    ota.tap(2,   94.96, "LSP")
+    ota.mos(2, "MPLS",      97.46, "VSS", "FOLDP", "LSP", "LSP")  # MPLSP
+    ota.tap(2,  105.58, "LSN")
+    ota.mos(2, "MPLS",     108.08, "VSS", "FOLDN", "LSN", "LSN")  # MPLSN
 
     ota.tap(3,   20.00, "VDD")
     ota.mos(3, "MPCAS",     22.50, "OUTP", "VBPC", "SRCP", "VDD")  # MPCASP
@@ -490,6 +497,12 @@ def draw_ota(cell, nets, dx, dy):
     ota.mos(3, "MPCAS",     50.68, "OUTN", "VBPC", "SRCN", "VDD")  # MPCASN
     ota.mos(3, "MPCAS",     63.52, "OUTP", "VBPC", "SRCP", "VDD")  # MPCASP
     ota.tap(3,   76.36, "VDD")
+    ota.mos(3, "MPCAS",     78.86, "OUTP", "VBPC", "SRCP", "VDD")  # MPCASP
+    ota.mos(3, "MPCAS",     91.70, "OUTN", "VBPC", "SRCN", "VDD")  # MPCASN
+    ota.tap(3,  104.54, "VDD")
+    ota.mos(3, "MPCAS",    107.04, "OUTN", "VBPC", "SRCN", "VDD")  # MPCASN
+    ota.mos(3, "MPCAS",    119.88, "OUTP", "VBPC", "SRCP", "VDD")  # MPCASP
+    ota.tap(3,  132.72, "VDD")
 
     ota.tap(4,   20.00, "VDD")
     ota.mos(4, "MPSRC",     22.50, "SRCP", "CMC", "VDD", "VDD")  # MPSRCP
@@ -501,9 +514,11 @@ def draw_ota(cell, nets, dx, dy):
     ota.mos(4, "MPSRC",     92.52, "SRCP", "CMC", "VDD", "VDD")  # MPSRCP
     ota.tap(4,  113.36, "VDD")
 
-    ota.well(2, 19.4, 62.16, "VDD")
-    ota.well(2, 64.46, 83.4, "TAIL")
-    ota.well(3, 19.4, 77.96, "VDD")
+    ota.well(2, 19.4, 71.02, "VDD")
+    ota.well(2, 73.32, 92.26, "TAIL")
+    ota.well(2, 94.36, 103.08, "LSP")
+    ota.well(2, 104.98, 113.70, "LSN")
+    ota.well(3, 19.4, 134.32, "VDD")
     ota.well(4, 19.4, 114.96, "VDD")
 
     top = ota.draw(0.6)
@@ -596,20 +611,21 @@ LOCAL_PATHS = {            # side: output, summing node
 def draw_localpath(canvas, bottom, side):
     out, summing = LOCAL_PATHS[side]
     inplate, mid, outplate = "INPLATE" + side, "MID" + side, "OUTPLATE" + side
-    nets = [outplate, "VCMX", summing, mid, "VSS", "LP1", "LP2", "VDD", "VCMO", "LP1B", "LP2B", out, inplate]
+    nets = [outplate, "VCMX", summing, mid, "VSS", "LP1", "LP2", "VDD", "VCMO",
+            "LP1D", "LP2D", "LP1DB", "LP2DB", out, inplate]
     switches = Rows(canvas, nets, 20.0)
     for _ in range(3):
         switches.row()
 
     switches.tap(0,   20.00, "VDD")
-    switches.mos(0, "LPINP",     22.50, inplate, "LP1B", out, "VDD")  # XMPIN
-    switches.mos(0, "LPINP",     25.18, inplate, "LP2B", "VCMO", "VDD")  # XMPCM
+    switches.mos(0, "LPINP",     22.50, inplate, "LP1DB", out, "VDD")  # XMPIN
+    switches.mos(0, "LPINP",     25.18, inplate, "LP2DB", "VCMO", "VDD")  # XMPCM
     switches.tap(0,   27.86, "VDD")
     switches.well(0, 19.4, 29.46, "VDD")
 
     switches.tap(1,   20.00, "VSS")
-    switches.mos(1, "LPIN",      22.50, inplate, "LP1", out, "VSS")  # XMNIN
-    switches.mos(1, "LPIN",      25.18, inplate, "LP2", "VCMO", "VSS")  # XMNCM
+    switches.mos(1, "LPIN",      22.50, inplate, "LP1D", out, "VSS")  # XMNIN
+    switches.mos(1, "LPIN",      25.18, inplate, "LP2D", "VCMO", "VSS")  # XMNCM
     switches.tap(1,   27.86, "VSS")
 
     switches.tap(2,   20.00, "VSS")
@@ -664,7 +680,7 @@ def draw_capacitors(canvas, bottom):
         for column, kind in enumerate(line):
             name = f"{kind}{row}{column}"
             top, bottom_plate = CAP_NETS[kind]
-            mims.unit(row, column * pitch, UNIT_MIM, top, bottom_plate, name, strap=name not in OPEN_STRAPS)
+            mims.unit(row, column * pitch, UNIT_MIM, top, bottom_plate, name)
     top = mims.draw(bottom)
     return mims, top
 
@@ -686,7 +702,7 @@ def main():
 
     # blocks and the nets that leave each
     ota_nets = [OTA_IN_INTEG1.get(net, net) for net in OTA_PORTS]
-    local_nets = {side: ["VCMX", summing, "VSS", "LP1", "LP2", "VDD", "VCMO", "LP1B", "LP2B", out]
+    local_nets = {side: ["VCMX", summing, "VSS", "LP1", "LP2", "VDD", "VCMO", "LP1D", "LP2D", "LP1DB", "LP2DB", out]
                   for side, (out, summing) in LOCAL_PATHS.items()}
     count = {}
     for block in (ota_nets, SWITCH_NETS, MIM_NETS, *local_nets.values()):

@@ -22,9 +22,11 @@ xcmfb   OUTP OUTN CMC VCMO VBCM PH1 PH1B PH2 PH2B VDD VSS cmfb1
 xinp    INP BOTP PH1D PH1DB VDD VSS tgate
 xinn    INN BOTN PH1D PH1DB VDD VSS tgate
 
-* Cs1 2.0 pF, top plate on the summing side
-xcsp    TOPP BOTP cap_cmim w=36.5u l=36.5u m=1
-xcsn    TOPN BOTN cap_cmim w=36.5u l=36.5u m=1
+* Cs1 2.0 pF as two drawn units of 1.0 pF, top plate on the summing side
+xcsp1   TOPP BOTP cap_cmim w=25.765u l=25.765u
+xcsp2   TOPP BOTP cap_cmim w=25.765u l=25.765u
+xcsn1   TOPN BOTN cap_cmim w=25.765u l=25.765u
+xcsn2   TOPN BOTN cap_cmim w=25.765u l=25.765u
 
 * top plates at VCMX, so NMOS
 xtcmp   TOPP VCMX PH1 VSS nswitch
@@ -40,9 +42,27 @@ xtsn2   TOPN SN PH2 VSS nswitch
 * Integrating capacitors
 * ----------------------------------------------------------------------------
 
-* Cf1 10.0 pF, top plate on the summing node
-xcfp    SP OUTP cap_cmim w=81.6u l=81.6u m=1
-xcfn    SN OUTN cap_cmim w=81.6u l=81.6u m=1
+* Cf1 10.0 pF as ten drawn units, top plate on the summing node
+xcfp1   SP OUTP cap_cmim w=25.765u l=25.765u
+xcfp2   SP OUTP cap_cmim w=25.765u l=25.765u
+xcfp3   SP OUTP cap_cmim w=25.765u l=25.765u
+xcfp4   SP OUTP cap_cmim w=25.765u l=25.765u
+xcfp5   SP OUTP cap_cmim w=25.765u l=25.765u
+xcfp6   SP OUTP cap_cmim w=25.765u l=25.765u
+xcfp7   SP OUTP cap_cmim w=25.765u l=25.765u
+xcfp8   SP OUTP cap_cmim w=25.765u l=25.765u
+xcfp9   SP OUTP cap_cmim w=25.765u l=25.765u
+xcfp10  SP OUTP cap_cmim w=25.765u l=25.765u
+xcfn1   SN OUTN cap_cmim w=25.765u l=25.765u
+xcfn2   SN OUTN cap_cmim w=25.765u l=25.765u
+xcfn3   SN OUTN cap_cmim w=25.765u l=25.765u
+xcfn4   SN OUTN cap_cmim w=25.765u l=25.765u
+xcfn5   SN OUTN cap_cmim w=25.765u l=25.765u
+xcfn6   SN OUTN cap_cmim w=25.765u l=25.765u
+xcfn7   SN OUTN cap_cmim w=25.765u l=25.765u
+xcfn8   SN OUTN cap_cmim w=25.765u l=25.765u
+xcfn9   SN OUTN cap_cmim w=25.765u l=25.765u
+xcfn10  SN OUTN cap_cmim w=25.765u l=25.765u
 
 * ----------------------------------------------------------------------------
 * Leakage-compensating local paths
