@@ -3,7 +3,6 @@ harsigma pole bench, integrator b and c with the local paths
 * pole.sp                      integrator pole and gain fit
 * ----------------------------------------------------------------------------
 
-.include ../spice/integ1.spice
 .include ../spice/integ2.spice
 .include ../spice/lpcaps.spice
 .include ../spice/wires.spice

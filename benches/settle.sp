@@ -3,7 +3,6 @@ harsigma settle bench, first integrator full-scale step
 * settle.sp                    first integrator settling and kick
 * ----------------------------------------------------------------------------
 
-.include ../spice/integ1.spice
 .include ../spice/integ2.spice
 .include ../spice/lpcaps.spice
 .include ../spice/wires.spice

@@ -2,7 +2,6 @@
 * harsigma.spice               second-order modulator top level
 * ----------------------------------------------------------------------------
 
-.include integ1.spice
 .include integ2.spice
 .include lpcaps.spice
 .include wires.spice
