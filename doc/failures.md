@@ -68,3 +68,5 @@ netgen flow, all run through `signoff/integ1.toml`.
 | 6.3 | Off-grid TopVia1, TopMetal1, Metal5 and Via4, TopVia1 and TopMetal1 under width, Via4 spacing of 0.21 um | Unit centres of a 25.765 um MIM fall on 2.5 nm, and the two tab vias were 0.40 um apart | Every coordinate snapped to the 5 nm grid, tab vias 0.50 um apart |
 | 6.4 | First extraction gave 21 fF between INPLATEP and OUTPLATEP, 24 fF between MIDP and INPLATEP and 71 fF in all on MIDP, where the T-network passes about 0.4 fF and its middle node was estimated at 1 fF of wiring | The three T-network nets ran through the shared spines, connection wires and trunks beside each other | Each local path is drawn as its own group beside its three MIM units, with no T-network net on a trunk, the INPLATE switches in the lower rows, the OUTPLATE switches in the top row and the INPLATE spine outermost. INPLATEP to OUTPLATEP is now 3 aF and MIDP carries 11 fF in all |
 | 6.5 | First extraction gave 152 fF between SP and SN and 52 fF between SN and OUTP | The summing-node buses and spines of the capacitor array lay next to each other, and the last top-plate bus of each channel lay next to the first bottom-plate bus | Spines and buses ordered so that SP and SN lie apart and no summing node runs beside the opposite output. SP to SN is now 51 fF and SN to OUTP 4 fF |
+| 6.6 | LU.a in the PMOS bias row of ota1 once MPLBP and MPLBN were added | The row's only VDD ties stood at its two ends, 46.9 um apart, so the middle of MPTAIL lay more than 20 um from either | An NWell tie between MPTAIL and MPAUXN |
+| 6.7 | NBL.b at the right end of the input-pair well of ota1 | The drawn NWell ended inside the last TAIL tie, whose ntap1 draws its own NWell and nBuLay, and left a notch narrower than 1.5 um | The well runs 0.6 um past the last tie, as the other wells do |
