@@ -70,3 +70,4 @@ netgen flow, all run through `signoff/integ1.toml`.
 | 6.5 | First extraction gave 152 fF between SP and SN and 52 fF between SN and OUTP | The summing-node buses and spines of the capacitor array lay next to each other, and the last top-plate bus of each channel lay next to the first bottom-plate bus | Spines and buses ordered so that SP and SN lie apart and no summing node runs beside the opposite output. SP to SN is now 51 fF and SN to OUTP 4 fF |
 | 6.6 | LU.a in the PMOS bias row of ota1 once MPLBP and MPLBN were added | The row's only VDD ties stood at its two ends, 46.9 um apart, so the middle of MPTAIL lay more than 20 um from either | An NWell tie between MPTAIL and MPAUXN |
 | 6.7 | NBL.b at the right end of the input-pair well of ota1 | The drawn NWell ended inside the last TAIL tie, whose ntap1 draws its own NWell and nBuLay, and left a notch narrower than 1.5 um | The well runs 0.6 um past the last tie, as the other wells do |
+| 6.8 | The settle bench stops at once with "Too few parameters for subcircuit type integ1" (and integ2), on the extraction and on the schematic alike | The xint1 and xint2 calls of benches/settle.sp still pass four local-path phases (ph1 ph1b ph2 ph2b), where both integrators now take six (LP1 LP2 LP1D LP1DB LP2D LP2DB) | Open. The two calls must pass ph1 ph2 ph1d ph1db ph2d ph2db, as benches/pole.sp does |
