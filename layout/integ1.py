@@ -423,8 +423,8 @@ TRUNK_ORDER = ["SP", "VDD", "SN", "VSS", "OUTP", "IBIAS", "OUTN", "VBCM", "CMC",
                "VCMX", "TOPN", "BOTP", "INP", "BOTN", "INN", "CMTOPP", "CMBOTP", "CMTOPN", "CMBOTN"]
 
 INTEG1_PORTS = ["INP", "INN", "BOTP", "BOTN", "OUTP", "OUTN", "PH1", "PH1B", "PH1D", "PH1DB",
-                "PH2", "PH2B", "PH2D", "PH2DB", "LP1", "LP2", "LP1D", "LP1DB", "LP2D", "LP2DB", "RST", "RSTN",
-                "VCMX", "VCMO", "IBIAS", "VDD", "VSS"]
+                "PH2", "PH2B", "PH2D", "PH2DB", "LP1", "LP2", "LP1D", "LP1DB", "LP2D", "LP2DB",
+                "RST", "RSTN", "VCMX", "VCMO", "IBIAS", "VDD", "VSS"]
 
 
 # ----------------------------------------------------------------------------
@@ -702,7 +702,8 @@ def main():
 
     # blocks and the nets that leave each
     ota_nets = [OTA_IN_INTEG1.get(net, net) for net in OTA_PORTS]
-    local_nets = {side: ["VCMX", summing, "VSS", "LP1", "LP2", "VDD", "VCMO", "LP1D", "LP2D", "LP1DB", "LP2DB", out]
+    local_nets = {side: ["VCMX", summing, "VSS", "LP1", "LP2", "VDD", "VCMO",
+                         "LP1D", "LP2D", "LP1DB", "LP2DB", out]
                   for side, (out, summing) in LOCAL_PATHS.items()}
     count = {}
     for block in (ota_nets, SWITCH_NETS, MIM_NETS, *local_nets.values()):
