@@ -7,12 +7,16 @@ harsigma cmfb bench, common-mode step on both clocked OTAs
 .param first  = 1u
 .param step   = {first + 30 * period}
 .param jump   = 50m
+.param ramp   = 0.5u
 
 * ----------------------------------------------------------------------------
 * Supply, clock and references
 * ----------------------------------------------------------------------------
 
-vdd     vdd       0  {vdd}
+* supply and references ramp up from 0 V
+vsupply vdd_src   0  pwl(0 0 {ramp} {vdd})
+rsupply vdd_src   vdd 0.5
+cbypass vdd       0  1n
 vclock  clk_src   0  pulse(0 {vdd} {first} 1n 1n {period / 2 - 1n} {period})
 rclock  clk_src   clk 100
 xclock  clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd 0 clockgen
@@ -21,19 +25,19 @@ cwph1b  ph1b  0 40f
 cwph2   ph2   0 40f
 cwph2b  ph2b  0 40f
 
-vcmx    cmx_src   0  {vdd / 4}
+vcmx    cmx_src   0  pwl(0 0 {ramp} {vdd / 4})
 rcmx    cmx_src   vcmx 1k
 ccmx    vcmx      0  5p
 
 * VCMO steps up after 30 cycles, so every output common mode must follow it
-vcmo    cmo_src   0  pwl(0 {vdd / 2} {step} {vdd / 2} {step + 1n} {vdd / 2 + jump})
+vcmo    cmo_src   0  pwl(0 0 {ramp} {vdd / 2} {step} {vdd / 2} {step + 1n} {vdd / 2 + jump})
 rcmo    cmo_src   vcmo 1k
 ccmo    vcmo      0  5p
 
-vref    ref_src   0  0.6
+vref    ref_src   0  pwl(0 0 {ramp} 0.6)
 
 * integrator reset, released in PH1 after 4 cycles
-vrst    rst_src   0  pwl(0 {vdd} {first + 4 * period + 20n} {vdd} {first + 4 * period + 21n} 0)
+vrst    rst_src   0  pwl(0 0 {ramp} {vdd} {first + 4 * period + 20n} {vdd} {first + 4 * period + 21n} 0)
 rrst    rst_src   rst 1k
 
 * ----------------------------------------------------------------------------
@@ -110,7 +114,9 @@ cw2on   o2n 0 10f
 
 .control
 save clk o1p o1n o2p o2n vcmo
-tran 0.2n 12.72u 0 0.5n
+* Every node starts at 0 V with the supply, so no operating point is taken.
+* The 0.5 ns step limit stays because 1 ns moves the residuals by up to 0.06 %.
+tran 0.2n 12.72u 0 0.5n uic
 set wr_singlescale
 set wr_vecnames
 wrdata cmfb.txt clk o1p o1n o2p o2n vcmo

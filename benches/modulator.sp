@@ -23,14 +23,14 @@ rclock  clk_source clk 100
 vrstb   rstb_source 0 pwl(0 0 {release} 0 {release + 2n} {vdd})
 rrstb   rstb_source rstb 1k
 
-* reference and input
-vrefp   refp_source 0 0.95
+* reference and input, ramped with the supply
+vrefp   refp_source 0 pwl(0 0 {ramp} 0.95)
 rrefp   refp_source vrefp 10
-vrefn   refn_source 0 0.25
+vrefn   refn_source 0 pwl(0 0 {ramp} 0.25)
 rrefn   refn_source vrefn 10
-vinp    inp_source 0 {0.6 + vin / 2}
+vinp    inp_source 0 pwl(0 0 {ramp} {0.6 + vin / 2})
 rinp    inp_source inp 500
-vinn    inn_source 0 {0.6 - vin / 2}
+vinn    inn_source 0 pwl(0 0 {ramp} {0.6 - vin / 2})
 rinn    inn_source inn 500
 
 xdut    vdd 0 clk rstb inp inn vrefp vrefn dout harsigma
@@ -70,13 +70,17 @@ rbreak10 break10 0 1meg
 rbreak11 break11 0 1meg
 rbreak12 break12 0 1meg
 
-* reltol = 1e-4 keeps the truncation-error step short while the gates switch
-.options num_threads=1 rshunt=1e12 pivrel=1e-2 reltol=1e-4
+* reltol = 1e-4 keeps the truncation-error step short while the gates switch.
+* KLU gives the same time points as Sparse in less time.
+.options num_threads=1 rshunt=1e12 pivrel=1e-2 reltol=1e-4 klu
 
 .control
 save clk dout xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.rst i(vsupply) vdd
-* release plus 300 clock periods
-tran 0.5n 61.6u 0 1n
+* Every node starts at 0 V with the supply, so no operating point is taken.
+* The breakpoints hold the step short at the edges, and between them the
+* truncation error sets it, up to 10 ns. The run ends just after the last
+* counted cycle (release plus 289 clock periods).
+tran 10n 59.5u 0 10n uic
 set wr_singlescale
 set wr_vecnames
 wrdata modulator.txt clk dout xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.rst i(vsupply) vdd

@@ -117,16 +117,22 @@ def ota(folder):
 # ----------------------------------------------------------------------------
 
 SETTLED_CYCLES = 10
+CLOCK_START = 1e-6
 
 
-def step_instant(time, reference):
-    """Time at which a stepped reference crosses halfway between its first
-    and last values."""
+def step_instant(time, reference, after=None):
+    """Time at which a stepped reference crosses halfway between its value at
+    after (default the first sample) and its last value. A reference that
+    ramps up with the supply is read from the clock start on."""
     time, reference = np.asarray(time, float), np.asarray(reference, float)
-    start, end = reference[0], reference[-1]
+    after = time[0] if after is None else after
+    if not time[0] <= after < time[-1]:
+        raise measure.MeasureError("the step search starts outside the record")
+    later = time >= after
+    start, end = float(np.interp(after, time, reference)), reference[-1]
     if abs(end - start) < 1e-3:
         raise measure.MeasureError("the reference holds no step")
-    found = measure.crossings(time, reference, (start + end) / 2, rising=end > start)
+    found = measure.crossings(time[later], reference[later], (start + end) / 2, rising=end > start)
     if found.size == 0:
         raise measure.MeasureError("the reference never crosses its midpoint")
     return float(found[0])
@@ -154,8 +160,9 @@ def common_mode_step(time, plus, minus, clock, moment, cycles=SETTLED_CYCLES, be
 
 
 def cmfb(folder):
+    check_log(folder)
     data = measure.read_wrdata(folder / "cmfb.txt", ["clk", "o1p", "o1n", "o2p", "o2n", "vcmo"])
-    moment = step_instant(data["time"], data["vcmo"])
+    moment = step_instant(data["time"], data["vcmo"], CLOCK_START)
     figures = {}
     for number in (1, 2):
         overshoot, residual = common_mode_step(data["time"], data[f"o{number}p"], data[f"o{number}n"],

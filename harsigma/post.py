@@ -20,6 +20,8 @@ HALF_SCALE = 0.5
 
 
 def modulator(folder):
+    from .amplifier import check_log
+    check_log(folder)
     data = measure.read_wrdata(folder / "modulator.txt",
                                ["clk", "dout", "xdut.v1p", "xdut.v1n", "xdut.v2p", "xdut.v2n", "xdut.rst", "vdd"])
     time = data["time"]
@@ -82,6 +84,8 @@ SETTLE_FIRST = 4e-6
 
 def settle(folder):
     """Both full-scale steps: PH2 of cycles 0 and 3 after the clock start."""
+    from .amplifier import check_log
+    check_log(folder)
     data = measure.read_wrdata(folder / "settle.txt", ["ph2", "v1p", "v1n"])
     time, phase = data["time"], data["ph2"]
     vdd = float(phase.max())
