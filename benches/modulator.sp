@@ -77,10 +77,10 @@ rbreak12 break12 0 1meg
 .control
 save clk dout xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.rst i(vsupply) vdd
 * Every node starts at 0 V with the supply, so no operating point is taken.
-* The breakpoints hold the step short at the edges, and between them the
-* truncation error sets it, up to 10 ns. The run ends just after the last
+* The 1 ns step limit stays because 10 ns moves the tt bitstream after the
+* settling cycles and the swings by 0.07 V. The run ends just after the last
 * counted cycle (release plus 289 clock periods).
-tran 10n 59.5u 0 10n uic
+tran 0.5n 59.5u 0 1n uic
 set wr_singlescale
 set wr_vecnames
 wrdata modulator.txt clk dout xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.rst i(vsupply) vdd
