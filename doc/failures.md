@@ -52,6 +52,7 @@ CI as a whole 396 CPU-minutes, against 150 CPU-minutes for a 2-core host.
 | No. | Seen | Cause | Fix |
 |---|---|---|---|
 | 5.1 | The settle and modulator benches took their operating point from ngspice's transient fallback (dynamic gmin, true gmin and source stepping all failed), and the cmfb bench reached it only by gmin stepping | The settle and modulator decks start from a 0 V supply with references and inputs already at their levels, and the switched-capacitor nodes have no DC path, so Newton iteration finds no DC solution | Every node starts at 0 V with the supply ramp (`tran ... uic`), so no operating point is taken. The modulator's and the cmfb bench's references and inputs ramp up with the supply. The posts reject a run whose log shows gmin stepping, source stepping or a transient operating point. The state at the first step depends on the start: int1 settling moves from 60.06 ns to 65.05 ns at tt and from 70.98 ns to 78.88 ns at ss_cold, and the cmfb residuals at tt from 0.151 % and 0.241 % to 0.142 % and 0.219 %. Every row is still met |
-| 5.2 | A modulator run takes about 820 time points a clock cycle (254,571 in the tt run) | About 600 of them fall within 20 ns of the two clock edges, where the clock generator's gates switch and the truncation error at reltol = 1e-4 holds the step near 25 ps. The 1 ns step limit sets about 125 of the rest | Not fixed. KLU gave the same time points as Sparse in 248.6 s against 303.6 s over the first 12 us, a 10 ns step limit took out 15 % of the points, and the run now ends at 59.5 us, just after the last counted cycle. The full runs still took 1250 s to 1374 s each with 18 % fewer points, far over the 300 s target. What remains are the clock-edge points, set by the breakpoints and reltol that carry every corner to the end (3.4) |
+| 5.2 | A modulator run takes about 820 time points a clock cycle (254,571 in the tt run) | About 600 of them fall within 20 ns of the two clock edges, where the clock generator's gates switch and the truncation error at reltol = 1e-4 holds the step near 25 ps. The 1 ns step limit sets about 125 of the rest | Not fixed. KLU gave the same time points as Sparse in 248.6 s against 303.6 s over the first 12 us, and the run now ends at 59.5 us, just after the last counted cycle. The whole tt run still took 1448 s with 245,713 points, far over the 300 s target. What remains are the clock-edge points, set by the breakpoints and reltol that carry every corner to the end (3.4) |
 | 5.3 | In the settle bench a 0.2 ns step limit in place of 0.1 ns moved int1 settling from 65.049 ns to 64.989 ns and from 64.147 ns to 64.086 ns (76.2 s against 132.2 s) | The settling time is read at a 0.1 % band, which the step placement moves by a few tens of picoseconds | The 0.1 ns step limit is kept |
 | 5.4 | In the cmfb bench a 1 ns step limit in place of 0.5 ns moved the residuals from 0.142 % to 0.177 % (ota1) and from 0.219 % to 0.277 % (ota2), and the overshoots from 0.005 % and 0.026 % to 0 (154.8 s against 150.2 s). The default reltol of 1e-3 in place of 1e-4 took 104.8 s but moved the overshoots to 0.160 % and 0.285 % | Not isolated. The figures are small differences of common modes sampled 1 ns before each clock edge, and the step placement moves them | The 0.5 ns step limit and reltol = 1e-4 are kept |
+| 5.5 | In the modulator bench a 10 ns step limit in place of 1 ns moved int1 swing from 0.349 V to 0.279 V and int2 swing from 0.243 V to 0.174 V at tt, for 1359 s against 1448 s. Mean error (0.78 % FS) and power (0.359 mW) did not move | The two runs leave the settling cycles in the same state (int1 0.279 V) and part after them. 24 of the 288 bits differ, so the largest state is reached in another cycle | The 1 ns step limit is kept. With 10 ns every corner and mismatch sample ran to the end |
