@@ -55,6 +55,21 @@ The runs below were made on schematics with the lpcaps file of section 3 (a shun
 | 4.5 | One pole run takes 240 s to 300 s of ngspice user time at tt, against 150 s | 82 % of the 71,900 time points fall in the first 10 ns of a half cycle, where the phases switch (median step 5 ps), so the tolerances and not the 2 ns step limit set the step. Removing the bench's clock marker source, whose edges were extra breakpoints, left the run at 283 s, and step limits of 1 ns, 2 ns and 4 ns gave 284 s, 283 s and 282 s | Not fixed. The halved-tolerance runs moved to `make fits`, so CI holds one run per condition |
 | 4.6 | At tt, relaxing the step limit of the pole run from 2 ns to 4 ns moved c2 by 2.2e-6 and b2 by 4.2e-6 | The limit still acts between the phase edges, where the integrators settle | The run keeps the 1 ns limit and prints its figures to six digits. Relaxed to 2 ns it moves c1 by 2.0e-7, c2 by 6.8e-7 and b2 by 9.2e-7, each within its last printed digit |
 
+## 5. Run time and operating points
+
+The runs below are on schematics at tt unless a corner is named, each with
+three of its kind and runs of other work sharing the eight cores. CPU times
+are ngspice's user time. The modulator bench needed about 1370 s at tt and
+CI as a whole 396 CPU-minutes, against 150 CPU-minutes for a 2-core host.
+
+| No. | Seen | Cause | Fix |
+|---|---|---|---|
+| 5.1 | The settle and modulator benches took their operating point from ngspice's transient fallback (dynamic gmin, true gmin and source stepping all failed), and the cmfb bench reached it only by gmin stepping | The settle and modulator decks start from a 0 V supply with references and inputs already at their levels, and the switched-capacitor nodes have no DC path, so Newton iteration finds no DC solution | Every node starts at 0 V with the supply ramp (`tran ... uic`), so no operating point is taken. The modulator's and the cmfb bench's references and inputs ramp up with the supply. The posts reject a run whose log shows gmin stepping, source stepping or a transient operating point. The state at the first step depends on the start: int1 settling moves from 60.06 ns to 65.05 ns at tt and from 70.98 ns to 78.88 ns at ss_cold, and the cmfb residuals at tt from 0.151 % and 0.241 % to 0.142 % and 0.219 %. Every row is still met |
+| 5.2 | A modulator run takes about 820 time points a clock cycle (254,571 in the tt run) | About 600 of them fall within 20 ns of the two clock edges, where the clock generator's gates switch and the truncation error at reltol = 1e-4 holds the step near 25 ps. The 1 ns step limit sets about 125 of the rest | Not fixed. KLU gave the same time points as Sparse in 248.6 s against 303.6 s over the first 12 us, and the run now ends at 59.5 us, just after the last counted cycle. The whole tt run still took 1448 s with 245,713 points, far over the 300 s target. What remains are the clock-edge points, set by the breakpoints and reltol that carry every corner to the end (3.4) |
+| 5.3 | In the settle bench a 0.2 ns step limit in place of 0.1 ns moved int1 settling from 65.049 ns to 64.989 ns and from 64.147 ns to 64.086 ns (76.2 s against 132.2 s) | The settling time is read at a 0.1 % band, which the step placement moves by a few tens of picoseconds | The 0.1 ns step limit is kept |
+| 5.4 | In the cmfb bench a 1 ns step limit in place of 0.5 ns moved the residuals from 0.142 % to 0.177 % (ota1) and from 0.219 % to 0.277 % (ota2), and the overshoots from 0.005 % and 0.026 % to 0 (154.8 s against 150.2 s). The default reltol of 1e-3 in place of 1e-4 took 104.8 s but moved the overshoots to 0.160 % and 0.285 % | Not isolated. The figures are small differences of common modes sampled 1 ns before each clock edge, and the step placement moves them | The 0.5 ns step limit and reltol = 1e-4 are kept |
+| 5.5 | In the modulator bench a 10 ns step limit in place of 1 ns moved int1 swing from 0.349 V to 0.279 V and int2 swing from 0.243 V to 0.174 V at tt, for 1359 s against 1448 s. Mean error (0.78 % FS) and power (0.359 mW) did not move | The two runs leave the settling cycles in the same state (int1 0.279 V) and part after them. 24 of the 288 bits differ, so the largest state is reached in another cycle | The 1 ns step limit is kept. With 10 ns every corner and mismatch sample ran to the end |
+
 ## 6. Layout
 
 Each failure below was met while integ1 was drawn by `layout/integ1.py`. DRC
