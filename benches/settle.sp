@@ -49,9 +49,9 @@ rrefn   refn_source vrefn 10
 xclock  clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd 0 clockgen
 xbias   ibias1 ibias2 vcmx vcmo rstb rst rstn vdd 0 bias
 xint1   inp inn botp botn v1p v1n ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db
-+       ph1 ph1b ph2 ph2b rst rstn vcmx vcmo ibias1 vdd 0 integ1
++       ph1 ph2 ph1d ph1db ph2d ph2db rst rstn vcmx vcmo ibias1 vdd 0 integ1
 xint2   v1p v1n dacp dacn v2p v2n ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db
-+       ph1 ph1b ph2 ph2b rst rstn vcmx vcmo ibias2 vdd 0 integ2
++       ph1 ph2 ph1d ph1db ph2d ph2db rst rstn vcmx vcmo ibias2 vdd 0 integ2
 xdac    bit bitb ph2d ph2db vrefp vrefn botp botn dacp dacn vdd 0 dac
 cv2p    v2p 0 20f
 cv2n    v2n 0 20f

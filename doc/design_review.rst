@@ -169,3 +169,134 @@ shows it where the part exists.
        76.5 dB to 77.1 dB against 73.2 dB to 74.7 dB, and the bare second
        integrator leaks only 3.3e-5 there against 1.5e-4 at tt.
        int2_pole_cold_high is not met yet and stands in signoff/pending
+
+4. Findings on the first circuit
+================================
+
+The first circuit, with every block on transistors, was reviewed again with
+the same aim and by the same rules, and the plan for corners, layout and the
+model was read with it. Rows 15 to 21 below were measured on the landed
+circuit; rows 22 to 26 were found by reading the plan. Each row was checked
+against the design as built, by the run named in its last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The local-path plate switches open with the middle-node and
+       output-plate switches, so their signal-dependent channel charge lands
+       on a 2 fF plate while the middle node is still held. The path then
+       transfers 1.11 (ss_cold) to 1.28 (ff_hot) times the charge of its
+       capacitor network.
+     - k varies by 15 % over the corners, more than the solver can hold
+     - The input-plate switches open on PH1D and PH2D, after the middle node
+       and the output plate are released. A path bench prints each path's
+       charge ratio at every corner
+     - path bench at every corner (path1_ratio 0.970 to 0.975 and path2_ratio
+       0.998 to 1.000 on schematics), int1_pole and int2_pole
+   * - 16
+     - The fits with and without the local paths came from different halves
+       of the pole run with different stimuli, so the k2 they implied ran
+       three to eight times above what the path transfers, and c2 passed 1
+       (1.000013 at ff_hot, up to 1.00008 at -40 C, 1.32 V).
+     - Breaks int2_pole
+     - One pole run with the paths on from the start, and k taken from the
+       path bench. ``make fits`` repeats the run with the paths idle on the
+       same stimulus. That comparison showed the excess to be no fit bias of
+       the path: integ2 with its path removed still fits c2 = 1.0000065 at
+       tt, -40 C, 1.32 V, above its bare leakage
+     - int2_pole, now met at every corner. int2_pole_cold_high is not met
+       (c2 up to 1.000024) and stands in ``signoff/pending``; lowering OTA2's
+       gain toward 60 dB is the next step
+   * - 17
+     - CI could not land on a 2-core machine: 396 CPU-minutes once every
+       modulator run converged.
+     - Breaks every landing on such a machine
+     - A budget of 150 CPU-minutes for the whole of ``.ci/run``, with a
+       target for each kind of run, and the halved-tolerance pole acceptance
+       and the fit without the local paths moved to ``make fits``
+     - the README's CPU table from a fresh clone. Not met yet: listed as
+       ci_cpu_time in ``signoff/pending``
+   * - 18
+     - The whole-modulator transient stopped with "Timestep too small" at
+       ss_cold, ff_hot and in the mismatch samples.
+     - dc_mean, the swings and dc_mean_mismatch had no figure
+     - Breakpoints through the clock generator's gate chain after every
+       clock edge and reltol = 1e-4 in the modulator deck
+       (``doc/failures.md`` item 3.4)
+     - dc_mean, dc_mean_mismatch, int1_swing and int2_swing, run to the end
+       at every corner and in every sample in CI
+   * - 19
+     - The cmfb, settle and pole benches reached their operating point only
+       through ngspice's transient fallback.
+     - Latches and floating nodes could start unsettled
+     - The cmfb, settle, pole, path and modulator benches start from a 0 V
+       supply with no operating point taken (uic)
+     - the absence of the note in the CI run. The posts also reject any log
+       that shows gmin stepping, source stepping or a transient operating
+       point
+   * - 20
+     - ota1 fell to 43.3 dB and ota2 to 58.0 dB at 0.45 V differential
+       output at ss_cold, while the first integrator swings 0.35 V.
+     - Costs THD, and the model must carry it
+     - In ota1 a PMOS follower on its own well shifts the folding node up
+       into the booster gate, so the folding node sits at 0.15 V to 0.24 V
+       over the corners, and the PMOS cascode is doubled. ota2 is unchanged,
+       since its state swing stays below 0.25 V
+     - ota bench, which prints ota1_gain_swing_db at 0.45 V (63.5 dB to
+       65.8 dB over the corners) and ota2_gain_swing_db at 0.30 V (65.0 dB
+       to 71.8 dB)
+   * - 21
+     - The ota bench sank a fixed 10 uA from each OTA's bias input, while the
+       bias block gives 9.4 uA at ff_hot and 11.6 uA at ss_cold.
+     - Gain and phase margin were judged at a current the circuit never has
+     - Each OTA case of the ota bench has its own bias block, its second
+       output loaded by a copy of the OTA's bias diode
+     - ota1 and ota2 gain and phase-margin rows; the bench prints
+       ota1_bias_ua (9.43 uA at ff_hot, 10.31 uA at tt, 11.58 uA at ss_cold)
+   * - 22
+     - The CPU budget closes only if every target is met: 20 pole runs,
+       13 modulator runs, 9 settle and cmfb runs and the layout steps come
+       to 145 to 156 CPU-minutes before the extraction's slowdown.
+     - CI may not land on a 2-core machine
+     - A table of every kind of run with its count and measured time, CI
+       fitting only the pole half with the local paths, and the slowdown
+       measured once the extraction exists
+     - the README's CPU table from a fresh clone. Not met yet: listed as
+       ci_cpu_time in ``signoff/pending``
+   * - 23
+     - The settle row of an analog configuration cannot pass while its bench
+       holds blocks that have no layout, and xschem's netlists of those
+       blocks keep their subcircuit line commented.
+     - int1_settling of integ1.toml could not be met
+     - integ1 is the only configured cell of ``signoff/integ1.toml``, and the
+       bench reads clockgen, bias, dac and integ2 from netlists made with
+       their subcircuit line kept (``make fixtures``)
+     - int1_settling of ``signoff/integ1.toml`` at every corner
+   * - 24
+     - The ota1 fault patches the schematic, which no bench reaches once ota1
+       is simulated from its layout.
+     - The faults check would fail
+     - The same patch also changes the layout script at the same device
+     - the ota1_cascode_bias fault on the extracted ota1, which fails
+       ota1_dc_gain at every corner (51.3 dB to 53.2 dB)
+   * - 25
+     - The DAC-swap fault can end in an error, which is no catch, because
+       integ2's ideal state reaches 2.77 V differential with the swap.
+     - Breaks the planted-fault requirement
+     - The model limits its states at the ends of the measured OTA transfer
+       and stops only where a simulator stops or a fit cannot be computed
+     - not built yet; pending with the model bench (fault_dac_swap)
+   * - 26
+     - A command bench can simulate integ1's schematic unnoticed, because
+       ngspice keeps the first definition of a subcircuit.
+     - Model figures would claim the extraction without it
+     - The model decks take configured cells only from the netlist signoff
+       supplies, and fail on a redefinition warning
+     - not built yet; pending with the model bench (model)
