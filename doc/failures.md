@@ -16,7 +16,8 @@ was seen, its cause and the fix that was taken. All runs are on schematics.
 | 1.7 | Common-mode residual of ota1 1.5 %, then 1.13 % at ff_hot | Too little SC coupling onto the large CMC gate | CC 200 fF and CS 300 fF in cmfb1 |
 | 1.8 | ota bench operating point off (summing nodes at 0.53 V, output common mode 19 mV off) | Gate and switch leakage across bench DC paths of 10 Gohm and 1 Gohm | Bench DC paths cut to 100 Mohm and 1 Mohm |
 | 1.9 | ota bench operating point reached only by gmin stepping, which the bench must reject | Plain Newton iteration from a zero start does not find the boosted cascodes' bias | Operating-point guesses (.nodeset, tracking VDD and the swing target) in each bench loop; every corner then converges without stepping |
-| 1.10 | With the output at +/-0.225 V per side at ss_cold, the gain is 43.3 dB (ota1) and 58.0 dB (ota2), against the 60 dB that the plan asks over the state swing | The booster's gate-source voltage (0.33 V at ss_cold, 0.17 V at ff_hot) sets the folding node, so the NMOS cascode leaves saturation near 0.39 V at ss_cold. At tt the PMOS cascode left saturation first, because VBPC gave the PMOS source 0.32 V against a saturation voltage of 0.19 V | In ota1 a PMOS follower on its own well (MPLS, 2.5 uA from MPLB) shifts the folding node up into a long booster device (0.5 um / 4 um), so the folding node sits at 0.14 V to 0.26 V over the corners. MPCAS is doubled to 160 um and MPBPC widened to 3 um, so the source keeps about 0.22 V. ota1 then holds 62.6 dB at 0.45 V differential at every corner. ota2 is left as it was, since its state swing stays below 0.25 V and it holds 65.0 dB at 0.30 V |
+| 1.10 | With the output at +/-0.225 V per side at ss_cold, the gain is 43.3 dB (ota1) and 58.0 dB (ota2), against the 60 dB that the plan asks over the state swing | The booster's gate-source voltage (0.33 V at ss_cold, 0.17 V at ff_hot) sets the folding node, so the NMOS cascode leaves saturation near 0.39 V at ss_cold. At tt the PMOS cascode left saturation first, because VBPC gave the PMOS source 0.32 V against a saturation voltage of 0.19 V | In ota1 a PMOS follower on its own well (MPLS, 2.5 uA from MPLB) shifts the folding node up into a long booster device (0.5 um / 3 um), so the folding node sits at 0.15 V to 0.24 V over the corners. MPCAS is doubled to 160 um and MPBPC widened to 2 um, so the source keeps about 0.25 V. ota1 then holds 63.5 dB to 65.8 dB at 0.45 V differential over the corners. ota2 is left as it was, since its state swing stays below 0.25 V and it holds 65.0 dB at 0.30 V |
+| 1.11 | At the ff, 85 C, 1.14 V crossing, ota1 gave 46.4 dB at 0.45 V differential with the booster device at 0.5 um / 4 um | The follower's shift and the booster's gate-source voltage move apart with temperature, so the folding node rose to 0.28 V hot while the supply was low | Booster device shortened to 3 um, which lowers the folding node by about 0.05 V. That crossing then gives 55.0 dB at 0.45 V and 60.6 dB at 0.36 V, above the largest int1 swing. |
 
 ## 2. Bias, clocks, comparator and dac
 
@@ -85,4 +86,7 @@ netgen flow, all run through `signoff/integ1.toml`.
 | 6.5 | First extraction gave 152 fF between SP and SN and 52 fF between SN and OUTP | The summing-node buses and spines of the capacitor array lay next to each other, and the last top-plate bus of each channel lay next to the first bottom-plate bus | Spines and buses ordered so that SP and SN lie apart and no summing node runs beside the opposite output. SP to SN is now 51 fF and SN to OUTP 4 fF |
 | 6.6 | LU.a in the PMOS bias row of ota1 once MPLBP and MPLBN were added | The row's only VDD ties stood at its two ends, 46.9 um apart, so the middle of MPTAIL lay more than 20 um from either | An NWell tie between MPTAIL and MPAUXN |
 | 6.7 | NBL.b at the right end of the input-pair well of ota1 | The drawn NWell ended inside the last TAIL tie, whose ntap1 draws its own NWell and nBuLay, and left a notch narrower than 1.5 um | The well runs 0.6 um past the last tie, as the other wells do |
-| 6.8 | The settle bench stops at once with "Too few parameters for subcircuit type integ1" (and integ2), on the extraction and on the schematic alike | The xint1 and xint2 calls of benches/settle.sp still pass four local-path phases (ph1 ph1b ph2 ph2b), where both integrators now take six (LP1 LP2 LP1D LP1DB LP2D LP2DB) | Open. The two calls must pass ph1 ph2 ph1d ph1db ph2d ph2db, as benches/pole.sp does |
+| 6.8 | The settle bench stops at once with "Too few parameters for subcircuit type integ1" (and integ2), on the extraction and on the schematic alike | The xint1 and xint2 calls of benches/settle.sp still pass four local-path phases (ph1 ph1b ph2 ph2b), where both integrators now take six (LP1 LP2 LP1D LP1DB LP2D LP2DB) | The two calls pass ph1 ph2 ph1d ph1db ph2d ph2db, as benches/pole.sp does |
+| 6.9 | With integ1 and ota1 simulated from the extraction, ota1's common-mode residual ten cycles after the step is 1.082 % at ff_hot, against 1 % (0.874 % on the schematic ota1) | The drawn output wiring adds load to the common-mode loop, which was already slowed at ff_hot by the wider PMOS cascode | Open. Listed in `signoff/pending` with its figure |
+| 6.10 | On the extracted integ1, c2 with its local path is 1.00001 at ff_hot (0.9999845 on the schematic) | The T-networks were solved from fits on the schematic, and the extraction moves b1 from 0.1999 to 0.2026 and the leakage of both stages | Open. The T-networks are to be solved again from `make fits` on the extraction |
+| 6.11 | In 3 of 8 mismatch samples of the pole bench on the extracted integ1, integ2's state runs away to 0.85 V to 1.09 V differential and the fit is void (rms2 up to 7.7e-3) | The pole stimulus is solved for the ideal loop, and without the comparator nothing returns integ2 from the offset that each sample adds | Open. The stimulus must hold integ2 in range against such offsets |
