@@ -211,9 +211,10 @@ against the design as built, by the run named in its last column.
        same stimulus. That comparison showed the excess to be no fit bias of
        the path: integ2 with its path removed still fits c2 = 1.0000065 at
        tt, -40 C, 1.32 V, above its bare leakage
-     - int2_pole, now met at every corner. int2_pole_cold_high is not met
-       (c2 up to 1.000024) and stands in ``signoff/pending``; lowering OTA2's
-       gain toward 60 dB is the next step
+     - int2_pole and int2_pole_cold_high. int2_pole was met at every corner
+       on the schematic integ1 but gives 1.00001 at ff_hot on the extraction,
+       and int2_pole_cold_high reaches 1.00009; both stand in
+       ``signoff/pending``. Lowering OTA2's gain toward 60 dB is the next step
    * - 17
      - CI could not land on a 2-core machine: 396 CPU-minutes once every
        modulator run converged.

@@ -8,7 +8,8 @@ oversampling ratio of 128, so the signal band is 20 kHz. Finite OTA gain
 leaves each integrator pole c a little below 1. A small positive-feedback
 T-network of MIM units around each integrator moves c back toward 1, and its
 capacitor ratios are solved once from integrator fits on transistors at every
-corner and at the highest-gain condition (-40 C, 1.32 V).
+corner and at the highest-gain condition (-40 C, 1.32 V). The first
+integrator is drawn, and every bench that holds it simulates its extraction.
 
 ![Block diagram](doc/block_diagram.png)
 
@@ -16,67 +17,91 @@ The block diagram is drawn by `scripts/block_diagram.py`.
 
 ## 1. Results
 
-The modulator rows below come from `signoff run signoff/harsigma.toml`
-(signoff 1.6c) in `.ci/run` on a fresh clone of this tree. The other rows
-come from the previous such run, on the same circuits and benches, which
-this tree has not changed; the worst figure of each of those rows in this
-run's report equals the worst cell of its row here. All are on schematics with estimated wire loads. Each
-cell gives the worst value at that corner; "-" means the row is not run
-there. The mismatch rows run 8 (pole) or 4 (modulator) fixed-seed samples at
-tt. Rows marked pending stand in `signoff/pending` with their reason.
+The rows below come from `signoff run signoff/harsigma.toml` and
+`signoff run signoff/integ1.toml` in `.ci/run` on a fresh clone of commit
+63e561e with an empty HOME. integ1 and ota1 are simulated from their
+extracted layouts (Magic, capacitance only), every other block from its
+schematic with estimated wire loads. Each cell gives the worst value at that
+corner; "-" means the row is not run there. The mismatch rows run 8 (pole) or
+4 (modulator) fixed-seed samples at tt. Rows marked pending stand in
+`signoff/pending` with their reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| ota1_dc_gain | >= 60 dB | 69.8 | 70.0 | 67.8 | ota | met |
-| ota2_dc_gain | >= 60 dB | 73.8 | 74.7 | 73.2 | ota | met |
-| ota1_phase_margin (lower of PH1 and PH2) | >= 60 deg | 93.4 | 95.1 | 89.3 | ota | met |
-| ota2_phase_margin (lower of PH1 and PH2) | >= 60 deg | 82.9 | 84.3 | 81.1 | ota | met |
-| ota1_cm_overshoot | <= 5 % | 0.004 | 0.42 | 0 | cmfb | met |
-| ota2_cm_overshoot | <= 5 % | 0.011 | 0.057 | 0.001 | cmfb | met |
-| ota1_cm_settling | <= 1 % | 0.15 | 0.40 | 0.91 | cmfb | met |
-| ota2_cm_settling | <= 1 % | 0.24 | 0.06 | 0.42 | cmfb | met |
-| int1_settling | <= 90 ns | 60.1 | 71.0 | 56.8 | settle | met |
-| int1_pole | 0.9985 to 1 | 0.999943 | 0.999963 | 0.999904 | pole | met |
-| int2_pole | 0.9985 to 1 | 0.999887 | 0.999833 | 1.000013 | pole | pending |
-| int1_pole_mismatch | 0.9985 to 1 | 0.999939 to 0.999950 | - | - | pole | met |
-| int2_pole_mismatch | 0.9985 to 1 | 0.999602 to 0.999926 | - | - | pole | met |
-| function_tt | <= 2 % FS | 0.78 | - | - | modulator | met |
-| dc_mean | <= 2 % FS | 0.78 | 0 | 0 | modulator | met |
+| ota1_dc_gain | >= 60 dB | 70.0 | 70.8 | 69.8 | ota | met |
+| ota2_dc_gain | >= 60 dB | 73.7 | 74.0 | 73.3 | ota | met |
+| ota1_phase_margin (lower of PH1 and PH2) | >= 60 deg | 85.2 | 85.6 | 83.7 | ota | met |
+| ota2_phase_margin (lower of PH1 and PH2) | >= 60 deg | 82.8 | 84.0 | 81.2 | ota | met |
+| ota1_cm_overshoot | <= 5 % | 0 | 0.20 | 0.001 | cmfb | met |
+| ota2_cm_overshoot | <= 5 % | 0.014 | 0.043 | 0.039 | cmfb | met |
+| ota1_cm_settling | <= 1 % | 0.42 | 0.20 | 1.08 | cmfb | pending |
+| ota2_cm_settling | <= 1 % | 0.24 | 0.06 | 0.39 | cmfb | met |
+| int1_settling | <= 90 ns | 57.4 | 83.0 | 68.5 | settle | met |
+| int1_pole | 0.9985 to 1 | 0.999880 | 0.999906 | 0.999845 | pole | met |
+| int2_pole | 0.9985 to 1 | 0.999893 | 0.999846 | 1.00001 | pole | pending |
+| int1_pole_mismatch | 0.9985 to 1 | 0.999870 to 0.999890 | - | - | pole | met |
+| int2_pole_mismatch | 0.9985 to 1 | 0.982828 to 0.999966 | - | - | pole | pending |
+| function_tt | <= 2 % FS | 0 | - | - | modulator | met |
+| dc_mean | <= 2 % FS | 0 | 0 | 0.78 | modulator | met |
 | dc_mean_mismatch | <= 2 % FS | 0 to 0.78 | - | - | modulator | met |
-| int1_swing | <= 0.45 V | 0.348 | 0.345 | 0.351 | modulator | met |
-| int2_swing | <= 0.45 V | 0.243 | 0.238 | 0.247 | modulator | met |
-| power | <= 0.6 mW | 0.359 | - | - | modulator | met |
+| int1_swing | <= 0.45 V | 0.349 | 0.346 | 0.348 | modulator | met |
+| int2_swing | <= 0.45 V | 0.237 | 0.231 | 0.237 | modulator | met |
+| power | <= 0.6 mW | 0.362 | - | - | modulator | met |
 | bias_startup | <= 20 us | 0 | 0 | 0 | startup | met |
-| ota1_gain_cold_high (-40 C, 1.32 V) | >= 60 dB | 72.7 | 72.7 | 72.7 | ota | met |
-| ota2_gain_cold_high (-40 C, 1.32 V) | >= 60 dB | 76.8 | 77.1 | 76.5 | ota | met |
-| int1_pole_cold_high (-40 C, 1.32 V) | 0.9985 to 1 | 0.999900 | 0.999912 | 0.999898 | pole | met |
-| int2_pole_cold_high (-40 C, 1.32 V) | 0.9985 to 1 | 1.000057 | 1.000009 | 1.000080 | pole | pending |
+| ota1_gain_cold_high (-40 C, 1.32 V) | >= 60 dB | 72.9 | 73.1 | 72.6 | ota | met |
+| ota2_gain_cold_high (-40 C, 1.32 V) | >= 60 dB | 76.4 | 76.5 | 76.2 | ota | met |
+| int1_pole_cold_high (-40 C, 1.32 V) | 0.9985 to 1 | 0.999905 | 0.999935 | 0.999873 | pole | met |
+| int2_pole_cold_high (-40 C, 1.32 V) | 0.9985 to 1 | 1.00007 | 1.00003 | 1.00009 | pole | pending |
 | sndr, model_agreement | >= 80 dB, <= 1.5 % FS | not built | not built | not built | model | pending |
 | sndr_stretch, thd_stretch | >= 86 dB, <= -90 dBc | not built | not built | not built | model | stretch, gates nothing |
 
-Every modulator run, at each corner and in each mismatch sample, runs the
-whole 256 counted cycles. The deck places simulator breakpoints through the
-clock generator's gate chain after every clock edge and runs at
-reltol = 1e-4. Without them the transient stopped with "Timestep too small" at
-ss_cold, ff_hot and in the mismatch samples (`doc/failures.md`, item 3.4).
-The modulator also shows int1_peak_v = 0.709 V (the continuous peak, kick
-included) at tt.
+`signoff run signoff/integ1.toml` in the same CI run ended `SIGNOFF PASS`:
+DRC with zero errors in the kit's KLayout deck, LVS matched, and
+int1_settling on the extracted integ1 was 57.4 ns (tt), 83.0 ns (ss_cold) and
+68.5 ns (ff_hot); its layout fault was caught by LVS.
 
-The pole bench fits each integrator without its local path (first half of the
-run) and with it (second half). The plot below is drawn by
-`scripts/pole_plot.py` from the same run.
+`signoff run signoff/harsigma.toml` in that run ended `SIGNOFF FAIL`,
+because three rows missed on the extraction were not yet in
+`signoff/pending`: ota1_cm_settling, int2_pole and int2_pole_mismatch. They
+were added to it afterwards (commit 506b170), with their figures, and the
+README marks them pending. No fresh-clone run has been made since, so a
+`SIGNOFF OPEN` verdict with those rows listed is not yet shown.
+The three misses come from the extraction (`doc/failures.md` 6.9 to 6.11).
+In three of the eight mismatch samples the pole stimulus lets integ2's state
+run away to about 1 V, so those fits are void rather than low.
 
-![Integrator poles](doc/poles.png)
+The modulator runs from a 0 V supply ramp with no operating point, and every
+run, at each corner and in each mismatch sample, converts the whole 256
+counted cycles. The deck places simulator breakpoints through the clock
+generator's gate chain after every clock edge and runs at reltol = 1e-4.
+Without them the transient stopped with "Timestep too small" at ss_cold,
+ff_hot and in the mismatch samples (`doc/failures.md`, item 3.4).
 
-The plan's own targets that are not rows are met except one. OTA gain over
-the +/-0.225 V state swing at 1.14 V reaches only 43.3 dB (ota1) and 58.0 dB
-(ota2) at ss_cold in the ota bench, against 60 dB (`doc/failures.md` 1.10).
+OTA gain over the output swing is printed by the ota bench as a figure, not a
+row. ota1 is judged at 0.45 V differential, the int1_swing limit, and ota2 at
+0.30 V, above the largest int2 swing that the modulator prints. Both hold
+60 dB at every corner, as the table below shows (ota bench, same CI run).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ota1 gain at 0.45 V differential (dB) | 63.5 | 65.8 | 65.5 |
+| ota2 gain at 0.30 V differential (dB) | 71.7 | 65.0 | 71.8 |
+| bias current from the bias block (uA) | 10.31 | 11.58 | 9.43 |
+
+The second integrator's pole at the highest-gain condition is the one row of
+this part still open. With its local path removed altogether, integ2 still
+fits c2 = 1.0000065 at tt, -40 C, 1.32 V (schematic), so either the fit of
+integ2 carries an error of about 4e-5 there, or the integrator has a
+positive-feedback path of that size. Either way the bare leakage of 3.7e-5
+there is too small to hold c2 below 1. Lowering OTA2's gain toward 60 dB,
+which raises that leakage tenfold, is the next step (`doc/failures.md` 4.4).
 
 ## 2. Use
 
 Two commands cover normal work. The first runs the whole modulator at the
-typical corner and prints its figures. The second builds the netlists, runs
-the measurement tests and signs off every configuration in `signoff/`.
+typical corner and prints its figures. The second builds the netlists and the
+layout, runs the measurement tests and signs off every configuration in
+`signoff/`.
 
     make sim
     make check
@@ -90,10 +115,12 @@ one is missing.
 
 | Tool | Use |
 |---|---|
-| signoff | the project's sign-off command, which runs every bench at every corner and judges each figure |
+| signoff | the project's sign-off command, which runs DRC, LVS, extraction and every bench at every corner and judges each figure |
 | ngspice 45 | every bench |
 | xschem | netlists of the leaf cells |
-| IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | devices, models and xschem symbols |
+| KLayout | the integ1 layout script and its picture |
+| Magic and netgen | extraction and LVS, run by signoff |
+| IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | devices, models, PCells and xschem symbols |
 | python3 with numpy and scipy | measurements, coefficient solver |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run
@@ -120,69 +147,190 @@ The top level is the SPICE subcircuit `harsigma` in `spice/harsigma.spice`.
 
 Leaf cells are xschem schematics in `xschem/`, with the reason for each size
 beside the device. The integrators and the top level are SPICE subcircuits in
-`spice/`. Estimated wire loads of the integrators sit in `spice/wires.spice`,
-so that a drawn integrator can drop them.
+`spice/`. Estimated wire loads of the integrators sit in `spice/wires.spice`;
+the drawn integ1 takes the empty `integ1_wires` of `layout/no_wires.spice`
+instead, because its extraction carries its own wiring.
 
 | Block | Source | Contents |
 |---|---|---|
 | clockgen | `xschem/clockgen.sch` | non-overlapping phases with delayed copies for bottom-plate sampling and buffered complements |
-| ota1, ota2 | `xschem/ota1.sch`, `xschem/ota2.sch` | PMOS-input folded cascodes with regulated NMOS cascodes |
+| ota1, ota2 | `xschem/ota1.sch`, `xschem/ota2.sch` | PMOS-input folded cascodes with regulated NMOS cascodes; in ota1 a PMOS follower shifts the folding node into each booster, so the folding node sits near 0.2 V at every corner |
 | cmfb1, cmfb2 | `xschem/cmfb1.sch`, `xschem/cmfb2.sch` | switched-capacitor common-mode feedback |
 | tgate, nswitch, pswitch | `xschem/` | switches by voltage range (below 0.4 V NMOS, above 0.8 V PMOS, between them a 0.5 um gate pair) |
-| localpath | `xschem/localpath.sch` | switches of the leakage-compensating T-network |
+| localpath | `xschem/localpath.sch` | switches of the leakage-compensating T-network, its input plate on the delayed phases |
 | lpcaps1, lpcaps2 | `spice/lpcaps.spice` | T-network capacitors, written by `harsigma/solver.py` |
-| integ1, integ2 | `spice/integ1.spice`, `spice/integ2.spice` | the two integrators |
+| integ1, integ2 | `spice/integ1.spice`, `spice/integ2.spice` | the two integrators; Cs1 and Cf1 are 2 and 10 units of a 25.765 um MIM per side |
 | comparator | `xschem/comparator.sch` | StrongARM strobed by PH1 with a NAND latch |
 | dac | `xschem/dac.sch` | reference switches onto the Cs1 bottom plates and the Cd2 plates |
 | bias | `xschem/bias.sch` | constant-gm reference with an rppd resistor and start-up, VCMX and VCMO divider, power-good detector |
 
-### 3.3 Coefficients
+### 3.3 Layout
 
-`make fits` runs the pole bench at every corner and writes the fits of the
-integrators without their local paths, and the poles with them, to
+integ1 is drawn by one KLayout script, `layout/integ1.py` (`make layout`,
+which writes `build/gds/integ1.gds` and `build/gds/ota1.gds`). Every device
+and MIM unit is a kit PCell placed at explicit coordinates. Cs1 and Cf1 of
+both sides are 24 unit MIMs (0.9999 pF each) in a common-centroid 5 by 5 core
+inside a ring of 25 dummy units tied to VSS. Each unit has one top-plate
+strap. The local paths are drawn beside their T-network units, and ota1 is its
+own cell with its input pair in common centroid and its mirrors
+interdigitated, so that the ota bench can simulate it extracted alone. The
+picture below is drawn by `layout/plot.py`.
+
+![integ1 layout](doc/integ1_layout.png)
+
+The drawn cells have the sizes below, from signoff's LVS report
+(integ1) and the bounding box of the ota1 cell.
+
+| Cell | Width x height | Area |
+|---|---|---|
+| integ1 | 321.0 um x 585.7 um | 187,998 um2 |
+| ota1 | 140.8 um x 88.7 um | 12,485 um2 |
+
+About half of the integ1 box is empty, so the cell can still be compacted.
+The lpcaps1 units are drawn 1.145 um square, 5 nm larger than the schematic,
+because a 1.14 um square is below the kit's least MIM area (rule MIM.f);
+LVS accepts the difference within its 1 %.
+
+`signoff/integ1.toml` (kind analog) judges integ1 alone: DRC in the kit's
+KLayout deck, LVS, extraction and int1_settling at its three corners. Its
+settle bench also holds clockgen, bias, dac and integ2, which are not drawn;
+it reads them from the fixtures in `build/fixtures` (`make fixtures`, xschem
+netlists with their subcircuit line kept), because a configuration of kind
+analog fails a row whose bench holds a configured cell with no layout.
+
+### 3.4 Coefficients
+
+`make fits` runs the path bench and the pole bench at every corner and at
+the highest-gain condition, repeats each pole run with the local paths idle
+on the same stimulus and at halved tolerances, and writes
 `data/integrator_fits.json` (written by `harsigma/fits.py`). `make lpcaps`
-then solves the T-networks into `spice/lpcaps.spice`. The committed data file
-was put together by the functions of `harsigma/fits.py` from the post logs of
-pole-bench runs made before the present T-networks (the shunt units of each
-row say which); the tt rows come from the 64-cycle stimulus before its 12
-settling cycles were added. It is to be collected again with `make fits`. The solver holds k at no
-more than half of the smallest leakage 1 - c found, and scales the capacitor
-ratio by the largest path gain measured on transistors, because the circuit's
-k ran 1.1 to 2 times above the ratio at the first sizes. With the large shunt
-that this gives integ2, k2 falls far less than the ratio, so int2_pole is not
-met yet. Its test reproduces
-the compensation case of the reference thesis (An Automatic Architecture
-Generator for Sigma-Delta Modulators Considering Component Non-idealities,
-section 5.2.3).
+then solves the T-networks into `spice/lpcaps.spice`, with k taken as the
+capacitor ratio times the largest path ratio that the path bench measures.
+The solver holds k at no more than half of the smallest leakage 1 - c found.
+Its test reproduces the compensation case of the reference thesis (An
+Automatic Architecture Generator for Sigma-Delta Modulators Considering
+Component Non-idealities, section 5.2.3).
+
+The committed `spice/lpcaps.spice` and `data/integrator_fits.json` are still
+those of the earlier solve (a shunt of 3 units in lpcaps1 and 520 units in
+lpcaps2). `make fits` has not been run in full since the local paths moved
+to bottom-plate timing, ota1's booster changed and integ1 was drawn, so the
+T-networks are not yet solved again (row lpcaps_solve of `signoff/pending`).
+The runs that were made are in the table below, on schematics at the base
+tolerance, from pole runs of 2026-12-23.
+
+| Condition | c1, paths idle | c1, paths on | c2, paths idle | c2, paths on |
+|---|---|---|---|---|
+| tt | 0.9998556 | 0.9998968 | 0.9998478 | 0.9998786 |
+| tt, -40 C, 1.32 V | 0.9998905 | 0.9999291 | 0.9999630 | 1.000016 |
+
+Turning the paths on raised c1 by 4.1e-5 (tt), against 3.9e-5 from the path
+bench, while c2 rose by 3.1e-5 against 8.9e-6. At tt, relaxing the pole
+deck's step limit from 1 ns to 2 ns moved c1 by 2.0e-7 and c2 by 6.8e-7,
+within their last printed digit.
 
 ## 4. Verification
 
 Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the
 corners of the locked limits, with `post` scripts in `harsigma/` for the
-figures that need a waveform. The measurement code has its own tests in
-`tests/`. The planted fault `tests/cases/ota1_cascode_bias.patch` moves
-ota1's cascode bias, and the ota bench must then miss `ota1_dc_gain`.
+figures that need a waveform. The cmfb, settle, pole, path and modulator
+benches start from a 0 V supply with no operating point (uic), and their
+posts reject a log that shows gmin stepping, source stepping or a transient
+operating point. The ota bench takes a true operating point by plain Newton
+iteration, with each OTA case biased by its own bias block. The measurement
+code has its own tests in `tests/`.
+
+### 4.1 Planted faults
+
+Each fault below is a patch in `tests/cases/` that signoff applies to a copy
+of the project, and each must turn a passing item into a failing one.
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| ota1_cascode_bias | MPBPC of ota1 at L = 0.2 um, in the schematic and in the layout script | ota1_dc_gain (51.3 dB to 53.2 dB on the extracted ota1, each run at a true operating point) |
+| integ1_cf1_open_strap | the top-plate strap of one Cf1 unit left out of the layout | LVS of integ1 |
+
+The fault that swaps DACP and DACN between the dac and integ2 comes with the
+model bench, whose SNDR it must fail, and is listed in `signoff/pending`.
+
+### 4.2 Run time
 
 Each bench's run time below was read from its run folders (deck written to
-log closed) in the `signoff run` of `.ci/run` on a fresh clone of this tree
-with an empty HOME, with eight runs sharing the eight cores of the CI host.
-The pole row was read while its last run, at ff_hot, -40 C, 1.32 V, was
-still going, so it counts that run at its time so far. The whole of `.ci/run` took 57 minutes and 396 CPU-minutes and
-ended `SIGNOFF OPEN` with exit 0. Every modulator run now converts to the
-end, so CI is well over the 150 CPU-minutes that a 2-core host allows
-(listed in `signoff/pending` as ci_cpu_time).
+log closed) in the `signoff run` of `.ci/run` named in section 1, with eight
+runs sharing the eight cores of the CI host. Up to eleven runs shared the cores for the
+last half hour, while crossing runs (section 4.3) were going. The whole of
+`.ci/run` took 82 minutes and 485 CPU-minutes (user time of
+`time bash .ci/run`), against the 150 CPU-minutes that a 2-core host allows
+(row ci_cpu_time of `signoff/pending`).
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| ota | 6 | 2 | 11 |
-| cmfb | 3 | 172 | 503 |
-| settle | 3 | 190 | 510 |
-| pole | 14 | at least 873 | at least 9548 |
-| startup | 3 | 4 | 11 |
-| modulator | 7 | 1913 | 12714 |
+| ota (harsigma.toml) | 6 | 12 | 55 |
+| cmfb | 3 | 525 | 1530 |
+| settle (harsigma.toml) | 3 | 413 | 1209 |
+| settle (integ1.toml) | 3 | 258 | 762 |
+| pole | 14 | 969 | 12295 |
+| startup | 3 | 6 | 16 |
+| modulator | 7 | 2890 | 19389 |
+| DRC, LVS, extraction and faults (integ1.toml) | 1 | 17 | 17 |
 
 The clockgen, comparator and dac benches feed no row, so `signoff run`
-skips them; they are run with `signoff sim` while designing.
+skips them; they are run with `signoff sim` while designing. The targets
+of a modulator run of 300 s and a pole run of 150 s are not reached. A
+modulator run spends about 820 time points a clock cycle, 600 of them within
+20 ns of the clock edges, where the breakpoints and reltol that keep every
+corner converging hold the step near 25 ps; tolerance and step-limit
+changes that would shorten it moved the swings by more than their last digit
+(`doc/failures.md` 5.2 and 5.5). The extraction of integ1 slows a pole run
+1.88 times (633 s against 337 s of ngspice user time at tt, run alone).
+
+### 4.3 Crossings
+
+Each block's shortest bench was run once outside CI (`make crossings`,
+configuration `signoff/extra/crossings.toml`) at four crossings of the
+locked corners, on the same circuits as section 1 except where a row says
+otherwise.
+
+| Crossing | Process | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| ss_cold_low | ss | 1.14 V | -40 C | typical |
+| ff_hot_low | ff | 1.14 V | 85 C | bcs |
+| ss_cold_bcs | ss | 1.14 V | -40 C | bcs |
+| ff_hot_wcs | ff | 1.32 V | 85 C | wcs |
+
+The figures below were made on 2026-12-23. The ota, startup, clockgen,
+comparator and dac runs are on the schematics of the present blocks (ota1
+not yet extracted). The cmfb and settle
+runs are on schematics from before the last change to ota1's booster (0.5 um /
+4 um), before the local paths moved to the delayed phases and before the
+0 V start of their decks. The pole runs are on the extracted integ1 of
+section 1.
+
+| Bench and figure | ss_cold_low | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|
+| ota: ota1 gain (dB) | 70.1 | 67.6 | 69.3 | 70.6 |
+| ota: ota1 gain at 0.45 V (dB) | 63.7 | 55.0 | 60.7 | 67.9 |
+| ota: ota2 gain (dB) | 73.5 | 71.4 | 72.9 | 73.6 |
+| ota: ota2 gain at 0.30 V (dB) | 63.7 | 67.6 | 61.9 | 72.7 |
+| ota: lowest phase margin (deg) | 83.0 | 81.5 | 81.8 | 83.0 |
+| ota: bias current (uA) | 12.77 | 9.16 | 14.21 | 7.45 |
+| cmfb: ota1 residual, overshoot (%) | 0.30, 0.31 | 0.59, 0 | 0.33, 0.35 | 0.52, 0 |
+| cmfb: ota2 residual, overshoot (%) | 0.06, 0.06 | 0.37, 0 | 0.09, 0.03 | 0.32, 0.01 |
+| settle: int1 settling (ns) | 64.0 | 58.9 | 53.7 | 79.6 |
+| startup: start (us) | 0 | 0 | 0 | 0 |
+| comparator: errors, resolve time (ns) | 0, 1.18 | 0, 0.52 | 0, 1.18 | 0, 0.44 |
+| dac: settling constant (ns) | 0.76 | 0.67 | 0.76 | 0.68 |
+| pole: c1 with its local path | 0.999889 | 0.999839 | 0.999866 | 1.00006 |
+| pole: c2 with its local path | 0.999827 | 0.99977 | 0.99980 | 0.99982 |
+
+clockgen ran at every crossing with its phase edges in order. Two misses
+stand. ota1 falls to 55.0 dB at 0.45 V differential at ff_hot_low, while it
+holds 60.6 dB at 0.36 V, above the largest int1 swing (`doc/failures.md`
+1.11). c1 passes 1 at ff_hot_wcs (1.00006), where the wcs capacitors and the
+fast hot devices meet. Both are listed in `signoff/pending`
+(crossing_ota1_swing, crossing_int1_pole). The modulator runs at the
+crossings were stopped before their end, to leave the cores to CI, and the
+path bench was not run there; both are listed as crossing_runs.
 
 Design failures met on the way are kept in `doc/failures.md`, and the design
 review with the cases it found in `doc/design_review.rst`.
