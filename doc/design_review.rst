@@ -198,8 +198,10 @@ against the design as built, by the run named in its last column.
      - The input-plate switches open on PH1D and PH2D, after the middle node
        and the output plate are released. A path bench prints each path's
        charge ratio at every corner
-     - path bench at every corner (path1_ratio 0.970 to 0.975 and path2_ratio
-       0.998 to 1.000 on schematics), int1_pole and int2_pole
+     - path bench, run by ``make fits`` at every corner outside CI
+       (path1_ratio 0.970 to 0.975 and path2_ratio 0.998 to 1.000 at tt,
+       ss_cold, ff_hot and tt at -40 C, 1.32 V, on schematics), int1_pole
+       and int2_pole
    * - 16
      - The fits with and without the local paths came from different halves
        of the pole run with different stimuli, so the k2 they implied ran

@@ -164,6 +164,15 @@ def test_step_instant():
         amplifier.step_instant(time, np.full_like(time, 0.6))
 
 
+def test_step_instant_after_supply_ramp():
+    time = np.linspace(0, 3e-6, 301)
+    ramp = np.clip(time / 1e-6, 0, 1) * 0.60
+    reference = np.where(time < 2e-6, ramp, 0.65)
+    assert amplifier.step_instant(time, reference, 1e-6) == pytest.approx(1.995e-6, abs=6e-9)
+    with pytest.raises(MeasureError):
+        amplifier.step_instant(time, reference, 4e-6)
+
+
 def test_missing_waveform_fails(tmp_path):
     with pytest.raises(MeasureError):
         amplifier.cmfb(tmp_path)

@@ -274,7 +274,7 @@ last half hour, while crossing runs (section 4.3) were going. The whole of
 | modulator | 7 | 2890 | 19389 |
 | DRC, LVS, extraction and faults (integ1.toml) | 1 | 17 | 17 |
 
-The clockgen, comparator and dac benches feed no row, so `signoff run`
+The path, clockgen, comparator and dac benches feed no row, so `signoff run`
 skips them; they are run with `signoff sim` while designing. The targets
 of a modulator run of 300 s and a pole run of 150 s are not reached. A
 modulator run spends about 820 time points a clock cycle, 600 of them within
