@@ -5,6 +5,7 @@ harsigma cmfb bench, common-mode step on both clocked OTAs
 
 .param period = 195.3125n
 .param first  = 1u
+* 30 cycles before the step, because 20 move the residuals by 0.015 %
 .param step   = {first + 30 * period}
 .param jump   = 50m
 .param ramp   = 0.5u
@@ -115,7 +116,9 @@ cw2on   o2n 0 10f
 .control
 save clk o1p o1n o2p o2n vcmo
 * Every node starts at 0 V with the supply, so no operating point is taken.
-* The 0.5 ns step limit stays because 1 ns moves the residuals by up to 0.06 %.
+* The 0.5 ns step limit covers the whole run, because a 2 ns limit with
+* breakpoints every 0.5 ns before each sampled edge moves the residuals by up
+* to 0.0075 % and the ota2 overshoot from 0.0135 % to 0.0371 %.
 tran 0.2n 12.72u 0 0.5n uic
 set wr_singlescale
 set wr_vecnames

@@ -61,7 +61,9 @@ cv2n    v2n 0 20f
 .control
 save ph2 v1p v1n
 * Every node starts at 0 V with the supply, so no operating point is taken.
-* The 0.1 ns step limit stays because 0.2 ns moves the settling time by 0.06 ns.
+* The 0.1 ns step limit covers the whole run, because a 1 ns limit with
+* breakpoints every 0.1 ns over both PH2 phases moves the settling time by up
+* to 0.072 ns and the kick by up to 1.9 mV.
 tran 0.05n 4.8u 0 0.1n uic
 set wr_singlescale
 set wr_vecnames
