@@ -56,15 +56,23 @@ xdac    bit bitb ph2d ph2db vrefp vrefn botp botn dacp dacn vdd 0 dac
 cv2p    v2p 0 20f
 cv2n    v2n 0 20f
 
+* time-step breakpoints over the two measured PH2 phases
+* These sources drive only their own resistors. A breakpoint every 0.1 ns from
+* 1 ns before each measured half cycle holds the step there, so the start-up
+* before it runs at the 1 ns limit.
+vfine0  fine0 0 pulse(0 1 {first + period / 2 - 1n} 0.1n 0.1n 0.1n 0.4n 252)
+rfine0  fine0 0 1meg
+vfine3  fine3 0 pulse(0 1 {first + 3.5 * period - 1n} 0.1n 0.1n 0.1n 0.4n 252)
+rfine3  fine3 0 1meg
+
 .options num_threads=1
 
 .control
 save ph2 v1p v1n
 * Every node starts at 0 V with the supply, so no operating point is taken.
-* The 0.1 ns step limit covers the whole run, because a 1 ns limit with
-* breakpoints every 0.1 ns over both PH2 phases moves the settling time by up
-* to 0.072 ns and the kick by up to 1.9 mV.
-tran 0.05n 4.8u 0 0.1n uic
+* The 1 ns limit with 0.1 ns breakpoints lands within 0.02 ns of a run at a
+* 0.05 ns limit throughout, nearer than a 0.1 ns limit throughout does.
+tran 0.05n 4.8u 0 1n uic
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt ph2 v1p v1n

@@ -1,7 +1,8 @@
 # harsigma design failures
 
 Each failure below was met while the first circuit was built. It gives what
-was seen, its cause and the fix that was taken. All runs are on schematics.
+was seen, its cause and the fix that was taken. Runs are on schematics
+unless a section or row names the extracted integ1 and ota1.
 
 ## 1. OTAs
 
@@ -58,7 +59,8 @@ The runs below were made on schematics with the lpcaps file of section 3 (a shun
 
 ## 5. Run time and operating points
 
-The runs below are on schematics at tt unless a corner is named, each with
+The runs below are at tt unless a corner is named, rows 5.1 to 5.5 on
+schematics and the later rows on the extracted integ1 and ota1, each with
 three of its kind and runs of other work sharing the eight cores. CPU times
 are ngspice's user time. The modulator bench needed about 1370 s at tt and
 CI as a whole 396 CPU-minutes, against 150 CPU-minutes for a 2-core host.
@@ -70,7 +72,7 @@ CI as a whole 396 CPU-minutes, against 150 CPU-minutes for a 2-core host.
 | 5.3 | In the settle bench a 0.2 ns step limit in place of 0.1 ns moved int1 settling from 65.049 ns to 64.989 ns and from 64.147 ns to 64.086 ns (76.2 s against 132.2 s) | The settling time is read at a 0.1 % band, which the step placement moves by a few tens of picoseconds | The 0.1 ns step limit is kept |
 | 5.4 | In the cmfb bench a 1 ns step limit in place of 0.5 ns moved the residuals from 0.142 % to 0.177 % (ota1) and from 0.219 % to 0.277 % (ota2), and the overshoots from 0.005 % and 0.026 % to 0 (154.8 s against 150.2 s). The default reltol of 1e-3 in place of 1e-4 took 104.8 s but moved the overshoots to 0.160 % and 0.285 % | Not isolated. The figures are small differences of common modes sampled 1 ns before each clock edge, and the step placement moves them | The 0.5 ns step limit and reltol = 1e-4 are kept |
 | 5.5 | In the modulator bench a 10 ns step limit in place of 1 ns moved int1 swing from 0.349 V to 0.279 V and int2 swing from 0.243 V to 0.174 V at tt, for 1359 s against 1448 s. Mean error (0.78 % FS) and power (0.359 mW) did not move | The two runs leave the settling cycles in the same state (int1 0.279 V) and part after them. 24 of the 288 bits differ, so the largest state is reached in another cycle | The 1 ns step limit is kept. With 10 ns every corner and mismatch sample ran to the end |
-| 5.6 | With a 1 ns step limit and breakpoints every 0.1 ns over the two measured PH2 phases (from 1 ns before the clock's falling edge to about 1 ns after PH2 falls), the settle bench took 109 s against 264 s at tt and 104 s against 249 s at ss_cold. int1 settling moved from 57.423 ns and 51.720 ns to 57.460 ns and 51.664 ns at tt and from 82.974 ns and 78.494 ns to 82.921 ns and 78.422 ns at ss_cold, and the kick fell by 1.0 mV to 1.9 mV. These are `signoff sim signoff/harsigma.toml settle` runs on 698d367 with integ1 extracted | Each breakpoint cuts the next step to a tenth of the spacing, so the two phases are solved on a grid about four times finer than before. The breakpoints alone move the figures: with the 0.1 ns limit kept they gave 57.482 ns and 51.694 ns. A 0.05 ns limit without breakpoints gives 57.445 ns and 51.670 ns and a kick of 0.4254 V against 0.4270 V, so the present deck is no nearer the converged figures | The 0.1 ns step limit is kept. The start-up is kept as well, because int1's output common mode still rises 6.7 mV in the cycle before the first step at tt |
+| 5.6 | With a 1 ns step limit and breakpoints every 0.1 ns over the two measured PH2 phases (from 1 ns before the clock's falling edge to about 1 ns after PH2 falls), the settle bench took 109 s against 264 s at tt and 104 s against 249 s at ss_cold. int1 settling moved from 57.423 ns and 51.720 ns to 57.460 ns and 51.664 ns at tt and from 82.974 ns and 78.494 ns to 82.921 ns and 78.422 ns at ss_cold, and the kick fell by 1.0 mV to 1.9 mV. These are `signoff sim signoff/harsigma.toml settle` runs on 698d367 with integ1 extracted | Each breakpoint cuts the next step to a tenth of the spacing, so the two phases are solved on a grid about four times finer than before. The breakpoints alone move the figures: with the 0.1 ns limit kept they gave 57.482 ns and 51.694 ns. A 0.05 ns limit without breakpoints gives 57.445 ns and 51.670 ns and a kick of 0.4254 V against 0.4270 V, so the present deck is no nearer the converged figures | Taken. The figure moves less than the 0.1 ns of its printed digit, and it lies nearer the 0.05 ns run than the 0.1 ns deck did. The start-up is kept, because int1's output common mode still rises 6.7 mV in the cycle before the first step at tt |
 | 5.7 | Breakpoints every 0.1 ns from the first step to the end of the second measured phase, with a 1 ns limit, took 205 s at tt and moved int1 settling to 57.510 ns and 51.730 ns | As in 5.6 | Not taken |
 | 5.8 | In the cmfb bench a 2 ns step limit with breakpoints every 0.5 ns over the 3 ns before each sampled clock edge, from the step on, took 286 s against 324 s at tt. It moved the residuals from 0.4217 % to 0.4164 % (ota1) and from 0.2378 % to 0.2303 % (ota2), and the overshoots from 0 and 0.0135 % to 0.0006 % and 0.0371 %. These are `signoff sim signoff/harsigma.toml cmfb` runs on 698d367 with ota1 extracted | The limit sets only the quiet part of each cycle (348 of 805 time points). The points within 10 ns of the clock edges cost most of the run and remain. The figures are differences of a few microvolts on a 50 mV step, and a 0.25 ns limit moves them as far (0.4424 % and 0.2677 %, 371 s) | The 0.5 ns step limit is kept |
 | 5.9 | With 20 clock cycles before the common-mode step in place of 30 and the 0.5 ns limit kept, the cmfb bench took 248 s against 324 s at tt and moved the residuals to 0.4357 % and 0.2532 % and the ota2 overshoot to 0.0174 % | Not isolated. After 20 cycles the output common modes are within 10 uV of their level after 30, and the step placement moves the figures at that level | The 30 cycles are kept |
