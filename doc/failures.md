@@ -97,3 +97,4 @@ netgen flow, all run through `signoff/integ1.toml`.
 | 6.9 | With integ1 and ota1 simulated from the extraction, ota1's common-mode residual ten cycles after the step is 1.082 % at ff_hot, against 1 % (0.874 % on the schematic ota1) | The drawn output wiring adds load to the common-mode loop, which was already slowed at ff_hot by the wider PMOS cascode | Open. Listed in `signoff/pending` with its figure |
 | 6.10 | On the extracted integ1, c2 with its local path is 1.00001 at ff_hot (0.9999845 on the schematic) | The T-networks were solved from fits on the schematic, and the extraction moves b1 from 0.1999 to 0.2026 and the leakage of both stages | Open. The T-networks are to be solved again from `make fits` on the extraction |
 | 6.11 | In 3 of 8 mismatch samples of the pole bench on the extracted integ1, integ2's state runs away to 0.85 V to 1.09 V differential and the fit is void (rms2 up to 7.7e-3) | The pole stimulus is solved for the ideal loop, and without the comparator nothing returns integ2 from the offset that each sample adds | Open. The stimulus must hold integ2 in range against such offsets |
+| 6.12 | With cmfb1's switched capacitors raised from 300 fF to 450 fF (2.25 times the 200 fF coupling capacitors, drawn at 17.32 um and passing DRC and LVS), ota1's common-mode residual ten cycles after the step was 1.072 % at ff_hot (1.082 % before) and rose from 0.42 % to 0.49 % at tt (`signoff sim signoff/harsigma.toml cmfb --corner ff_hot,tt` on the extracted ota1) | The residual is not set by the charge shared per cycle. A slower part of the common-mode loop sets the tail that is left after ten cycles | Not taken. The row stays listed |
