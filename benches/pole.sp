@@ -45,8 +45,6 @@ rph2    ph2_source   ph2   50
 rph2b   ph2b_source  ph2b  50
 rph2d   ph2d_source  ph2d  50
 rph2db  ph2db_source ph2db 50
-vrstb   rstb_source 0 pwl(0 0 {release + 10n} 0 {release + 12n} {vdd})
-rrstb   rstb_source rstb 1k
 
 vrefp   refp_source 0 pwl(0 0 1u 0.95)
 rrefp   refp_source vrefp 10
@@ -56,6 +54,7 @@ rinp    inp_source inp 500
 rinn    inn_source inn 500
 rbit    bit_source bit 1k
 rbitb   bitb_source bitb 1k
+rrstb   rstb_source rstb 1k
 
 * paths = 0 leaves the local paths idle for the whole run
 vlpen   lpen_source  0 pwl(0 0 1u {vdd * paths})
@@ -100,13 +99,13 @@ xlp2dbof vdd   lp2db lpdis lpen  vdd 0 tgate
 .options num_threads=1
 
 .control
-save ph1 ph2 inp inn bit v1p v1n v2p v2n
+save ph1 ph2 inp inn bit rstb v1p v1n v2p v2n
 set wr_singlescale
 set wr_vecnames
 
 * make fits repeats this run at halved tolerances and a relaxed step limit
 option reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16
-tran 0.2n 17.8u 0 1n uic
-wrdata pole.txt ph1 ph2 inp inn bit v1p v1n v2p v2n
+tran 0.2n 15.2u 0 1n uic
+wrdata pole.txt ph1 ph2 inp inn bit rstb v1p v1n v2p v2n
 .endc
 .end

@@ -227,20 +227,27 @@ def start_time(time, current, ramp_end, share=0.9):
 # Integrator fit
 # ----------------------------------------------------------------------------
 
-def fit_integrator(states, inputs):
+def fit_integrator(states, inputs, keep=None):
     """Least-squares fit of v[n+1] = c v[n] + sum(b_i x_i[n]) + offset.
-    states has N + 1 samples, inputs is a list of N-sample regressors.
-    Returns (c, [b_i], offset, rms residual)."""
+    states has N + 1 samples, inputs is a list of N-sample regressors, and
+    keep, when given, marks the N transitions to fit (False for one that
+    spans a reset). Returns (c, [b_i], offset, rms residual)."""
     states = np.asarray(states, float)
     columns = [np.asarray(x, float) for x in inputs]
     count = states.size - 1
-    if count < len(columns) + 3 or any(x.size != count for x in columns):
-        raise MeasureError("too few samples, or regressors of the wrong length")
+    if any(x.size != count for x in columns):
+        raise MeasureError("regressors of the wrong length")
+    keep = np.ones(count, bool) if keep is None else np.asarray(keep)
+    if keep.dtype != bool or keep.shape != (count,):
+        raise MeasureError("keep must mark each transition True or False")
+    if keep.sum() < len(columns) + 3:
+        raise MeasureError("too few transitions to fit")
     if not np.all(np.isfinite(states)) or not all(np.all(np.isfinite(x)) for x in columns):
         raise MeasureError("a state or input is not finite")
-    matrix = np.column_stack([states[:-1], *columns, np.ones(count)])
+    matrix = np.column_stack([states[:-1], *columns, np.ones(count)])[keep]
+    target = states[1:][keep]
     if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
         raise MeasureError("the regressors are collinear, so c and b can't be separated")
-    solution, *_ = np.linalg.lstsq(matrix, states[1:], rcond=None)
-    residual = states[1:] - matrix @ solution
+    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    residual = target - matrix @ solution
     return float(solution[0]), [float(x) for x in solution[1:-1]], float(solution[-1]), float(np.sqrt(np.mean(residual ** 2)))

@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from . import measure, report
-from .stimulus import SKIP, START, inputs_of
+from .stimulus import START, fitted
 
 # ----------------------------------------------------------------------------
 # Modulator
@@ -114,43 +114,64 @@ def settle(folder):
 
 FULL_SCALE = 0.70
 POLE_DIGITS = 6
-POLE_VECTORS = ["ph1", "ph2", "inp", "inn", "bit", "v1p", "v1n", "v2p", "v2n"]
+POLE_VECTORS = ["ph1", "ph2", "inp", "inn", "bit", "rstb", "v1p", "v1n", "v2p", "v2n"]
 # PH1 and PH2 cross half supply 5.1 ns into their half cycles, and the samples
 # are timed from 0.5 ns into them
 PHASE_LEAD = 4.6e-9
 
+# States are read 0.5 ns before PH1 falls, where integ2 takes integ1's state.
+# A state read at the end of PH2 misses the part of the DAC charge that
+# reaches integ2 as its top-plate switch opens (2e-5 to 3e-5 V at 1.32 V).
+STATE_LEAD = 1e-9
+INPUT_LEAD = 2e-9
+BIT_DELAY = 21e-9
 
-def pole_fit(data, first, last):
-    """b and c of both integrators over transitions first to last - 1, from
-    phase-end samples. Transition n runs from the state before cycle mark n
-    to the state before cycle mark n + 1; integ2 integrates the integ1 output
-    held through PH1."""
+
+def pole_fit(data, cycles, spanned):
+    """b and c of both integrators over the transitions from START, each from
+    the state at the end of one PH1 to that at the end of the next, so that a
+    transition holds one whole charge transfer. integ2 integrates integ1's
+    state at the same instants. The transitions that span a reset (spanned,
+    as the stimulus lists them) are left out, and the segments between them
+    are fitted together."""
     time = data["time"]
     vdd = float(data["ph1"].max())
-    rising = measure.crossings(time, data["ph1"], vdd / 2, True) - PHASE_LEAD
-    falling = measure.crossings(time, data["ph2"], vdd / 2, True) - PHASE_LEAD
-    start = measure.first_after(rising, START - 5e-9)
-    zero = int(np.nonzero(rising == start)[0][0])
-    if rising.size < zero + last + 1:
-        raise measure.MeasureError(f"{rising.size - zero} counted cycles, {last + 1} needed")
-    edges = rising[zero + first:zero + last + 1]
-    falls = np.array([measure.first_after(falling, edge) for edge in edges[:-1]])
+    starts = measure.crossings(time, data["ph1"], vdd / 2, True) - PHASE_LEAD
+    transfers = measure.crossings(time, data["ph2"], vdd / 2, True) - PHASE_LEAD
+    first = measure.first_after(starts, START - 5e-9)
+    zero = int(np.nonzero(starts == first)[0][0])
+    if starts.size < zero + cycles + 1:
+        raise measure.MeasureError(f"{starts.size - zero} counted cycles, {cycles + 1} needed")
+    ends = np.array([measure.first_after(transfers, start) for start in starts[zero:zero + cycles + 1]]) - STATE_LEAD
 
-    v1 = data["v1p"] - data["v1n"]
-    v2 = data["v2p"] - data["v2n"]
-    states1 = measure.sample(time, v1, edges - 1e-9)
-    states2 = measure.sample(time, v2, edges - 1e-9)
-    held1 = measure.sample(time, v1, falls - 1e-9)
-    inputs = measure.sample(time, data["inp"] - data["inn"], falls - 2e-9)
-    bits = np.where(measure.sample(time, data["bit"], falls + 20e-9) > vdd / 2, 1.0, -1.0)
+    asserted = measure.crossings(time, data["rstb"], vdd / 2, rising=False)
+    found = [index for index in range(cycles) if np.any((asserted > ends[index]) & (asserted < ends[index + 1]))]
+    if found != list(spanned):
+        raise measure.MeasureError(f"resets span transitions {found}, the stimulus has them at {list(spanned)}")
+    if np.any(measure.sample(time, data["rstb"], ends) < vdd / 2):
+        raise measure.MeasureError("a state is read under reset")
+    keep = np.ones(cycles, bool)
+    keep[list(spanned)] = False
 
-    c1, (b1, dac1), _, rms1 = measure.fit_integrator(states1, [inputs, bits * FULL_SCALE])
-    c2, (b2, dac2), _, rms2 = measure.fit_integrator(states2, [held1, bits * FULL_SCALE])
+    states1 = measure.sample(time, data["v1p"] - data["v1n"], ends)
+    states2 = measure.sample(time, data["v2p"] - data["v2n"], ends)
+    inputs = measure.sample(time, data["inp"] - data["inn"], ends - INPUT_LEAD)
+    bits = np.where(measure.sample(time, data["bit"], ends[:-1] + BIT_DELAY) > vdd / 2, 1.0, -1.0)
+
+    # The input wiring of the drawn integ1 couples about 4 fF into its summing
+    # nodes, so the input step within each transition moves v1 at once by
+    # some 4e-4 of the step. The next input is a regressor of the integ1 fit,
+    # and b1 is the sum of both input terms, the gain of the integration.
+    fit1 = measure.fit_integrator(states1, [inputs[:-1], bits * FULL_SCALE, inputs[1:]], keep)
+    c1, (present, dac1, through), _, rms1 = fit1
+    b1 = present + through
+    c2, (b2, dac2), _, rms2 = measure.fit_integrator(states2, [states1[:-1], bits * FULL_SCALE], keep)
     return {"c1": c1, "b1": b1, "dac1": -dac1, "c2": c2, "b2": b2, "dac2": -dac2, "rms1": rms1, "rms2": rms2}
 
 
 def pole_figures(folder, name="pole.txt"):
-    fit = pole_fit(measure.read_wrdata(folder / name, POLE_VECTORS), SKIP, inputs_of().size)
+    cycles, spanned = fitted()
+    fit = pole_fit(measure.read_wrdata(folder / name, POLE_VECTORS), cycles, spanned)
     order = ("c1", "b1", "rms1", "c2", "b2", "dac2", "rms2")
     return {key: fit[key] for key in order}
 

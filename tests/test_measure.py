@@ -211,6 +211,28 @@ def test_fit_rejects_collinear_inputs():
         measure.fit_integrator(states, [inputs])
 
 
+def test_fit_joins_segments_across_resets():
+    rng = np.random.default_rng(5)
+    inputs = rng.choice([-0.7, 0.0, 0.7], size=90)
+    segments = [integrator_run(0.99985, 0.2, -2e-5, inputs[begin:end]) for begin, end in ((0, 29), (30, 59), (60, 90))]
+    states = np.concatenate(segments)
+    keep = np.ones(90, bool)
+    keep[[29, 59]] = False
+    c, (b,), offset, rms = measure.fit_integrator(states, [inputs], keep)
+    assert (c, b, offset) == pytest.approx((0.99985, 0.2, -2e-5), abs=1e-9)
+    assert rms < 1e-12
+    _, _, _, spoiled = measure.fit_integrator(states, [inputs])
+    assert spoiled > 1e-3
+
+
+@pytest.mark.parametrize("keep", [np.ones(49, bool), np.ones(50, int), np.zeros(50, bool)])
+def test_fit_rejects_a_garbled_transition_mask(keep):
+    inputs = np.random.default_rng(3).choice([-0.7, 0.7], size=50)
+    states = integrator_run(0.9999, 0.2, 0.0, inputs)
+    with pytest.raises(measure.MeasureError):
+        measure.fit_integrator(states, [inputs], keep)
+
+
 # ----------------------------------------------------------------------------
 # Waveform files
 # ----------------------------------------------------------------------------

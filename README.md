@@ -69,6 +69,12 @@ README marks them pending. No fresh-clone run has been made since, so a
 The three misses come from the extraction (`doc/failures.md` 6.9 to 6.11).
 In three of the eight mismatch samples the pole stimulus lets integ2's state
 run away to about 1 V, so those fits are void rather than low.
+The pole stimulus has since been split into reset segments and the pole fit
+reads its states at the end of PH1 (`doc/failures.md` 6.11 to 6.13). In
+`signoff sim` runs on the extracted integ1 after that change, int2_pole,
+int2_pole_cold_high and int2_pole_mismatch are met at every corner and
+sample, so their rows have left `signoff/pending`. The tables above still
+hold the figures of the CI run.
 
 The modulator runs from a 0 V supply ramp with no operating point, and every
 run, at each corner and in each mismatch sample, converts the whole 256
@@ -88,13 +94,14 @@ row. ota1 is judged at 0.45 V differential, the int1_swing limit, and ota2 at
 | ota2 gain at 0.30 V differential (dB) | 71.7 | 65.0 | 71.8 |
 | bias current from the bias block (uA) | 10.31 | 11.58 | 9.43 |
 
-The second integrator's pole at the highest-gain condition is the one row of
-this part still open. With its local path removed altogether, integ2 still
-fits c2 = 1.0000065 at tt, -40 C, 1.32 V (schematic), so either the fit of
-integ2 carries an error of about 4e-5 there, or the integrator has a
-positive-feedback path of that size. Either way the bare leakage of 3.7e-5
-there is too small to hold c2 below 1. Lowering OTA2's gain toward 60 dB,
-which raises that leakage tenfold, is the next step (`doc/failures.md` 4.4).
+The second integrator's pole was fitted above 1 because part of the DAC
+charge reaches integ2 after the end of PH2, where the states were read, and
+the old stimulus bits were the sign of v2 (`doc/failures.md` 6.12). Read at
+the end of PH1, c2 is 0.999847 to 0.999899 at the six conditions and 0.999831
+to 0.999869 in the eight mismatch samples (runs pf_tt, pf_ss, pf_ff and pf_mc of
+`doc/failures.md` section 6, on the extracted integ1). With the local paths idle, c2
+is 0.999854 at tt, -40 C, 1.32 V, so local path 2 raises it by 4.3e-5, about
+four times what the path bench predicts (6.15).
 
 ## 2. Use
 

@@ -75,7 +75,8 @@ CI as a whole 396 CPU-minutes, against 150 CPU-minutes for a 2-core host.
 
 Each failure below was met while integ1 was drawn by `layout/integ1.py`. DRC
 is the kit's KLayout deck and LVS and extraction are signoff's Magic and
-netgen flow, all run through `signoff/integ1.toml`.
+netgen flow, all run through `signoff/integ1.toml`. A run named pf_NAME below is
+`signoff sim signoff/harsigma.toml pole` with `--out build/signoff/pf_NAME`.
 
 | No. | Seen | Cause | Fix |
 |---|---|---|---|
@@ -88,5 +89,9 @@ netgen flow, all run through `signoff/integ1.toml`.
 | 6.7 | NBL.b at the right end of the input-pair well of ota1 | The drawn NWell ended inside the last TAIL tie, whose ntap1 draws its own NWell and nBuLay, and left a notch narrower than 1.5 um | The well runs 0.6 um past the last tie, as the other wells do |
 | 6.8 | The settle bench stops at once with "Too few parameters for subcircuit type integ1" (and integ2), on the extraction and on the schematic alike | The xint1 and xint2 calls of benches/settle.sp still pass four local-path phases (ph1 ph1b ph2 ph2b), where both integrators now take six (LP1 LP2 LP1D LP1DB LP2D LP2DB) | The two calls pass ph1 ph2 ph1d ph1db ph2d ph2db, as benches/pole.sp does |
 | 6.9 | With integ1 and ota1 simulated from the extraction, ota1's common-mode residual ten cycles after the step is 1.082 % at ff_hot, against 1 % (0.874 % on the schematic ota1) | The drawn output wiring adds load to the common-mode loop, which was already slowed at ff_hot by the wider PMOS cascode | Open. Listed in `signoff/pending` with its figure |
-| 6.10 | On the extracted integ1, c2 with its local path is 1.00001 at ff_hot (0.9999845 on the schematic) | The T-networks were solved from fits on the schematic, and the extraction moves b1 from 0.1999 to 0.2026 and the leakage of both stages | Open. The T-networks are to be solved again from `make fits` on the extraction |
-| 6.11 | In 3 of 8 mismatch samples of the pole bench on the extracted integ1, integ2's state runs away to 0.85 V to 1.09 V differential and the fit is void (rms2 up to 7.7e-3) | The pole stimulus is solved for the ideal loop, and without the comparator nothing returns integ2 from the offset that each sample adds | Open. The stimulus must hold integ2 in range against such offsets |
+| 6.10 | On the extracted integ1, c2 with its local path is 1.00001 at ff_hot (0.9999845 on the schematic) | The T-networks were solved from fits on the schematic, and the extraction moves b1 from 0.1999 to 0.2026 and the leakage of both stages | The excess came from the fit (6.12). With the states read at the end of PH1, c2 is 0.999847 at ff_hot (run pf_ff, extracted integ1) |
+| 6.11 | In 3 of 8 mismatch samples of the pole bench on the extracted integ1, integ2's state runs away to 0.85 V to 1.09 V differential and the fit is void (rms2 up to 7.7e-3) | The pole stimulus is solved for the ideal loop, and without the comparator nothing returns integ2 from the offset that each sample adds | The stimulus runs four segments of 12 cycles, each after a reset that is asserted in the middle of PH2 and released 10 ns into the next PH1, and the fit joins the segments and leaves out the transitions across a reset. The segments were picked on the ideal loop for the smallest variance of c1 and c2 with the states held within 0.47 FS and 0.43 FS under drifts of 0.8 mV and 4 mV a cycle, and within 0.60 FS with integ2's DAC reversed. Each holds as many bits of either sign. In run pf_mc (extracted integ1) the 8 samples give c2 = 0.999831 to 0.999869 with rms2 of 3.0e-6 to 1.3e-5, and integ2's state stays within 0.275 V (samples 2, 6 and 7: 0.999864, 0.999864, 0.999857). The run is 15.2 us long instead of 17.8 us |
+| 6.12 | With the states read at the end of PH2, c2 fitted 1.00001 at ff_hot and 1.00003 to 1.00009 at -40 C, 1.32 V on the extracted integ1, and 1.0000065 on the schematic with local path 2 removed. The residuals followed integ1's move during PH1 (correlation 0.75) | Part of the DAC charge reaches integ2 within 0.25 ns after PH2 falls, after that state was read. It grows with the supply, from -2.4e-6 V per bit at ss_cold (1.14 V) and 3e-6 V at 1.2 V to 2.2e-5 V to 3.2e-5 V at 1.32 V. The old stimulus took its bits from the ideal loop, so they were the sign of v2, and the late charge passed for positive feedback on v2. integ1 takes a bit-dependent step of its own at the PH2D fall (1.3e-4 V per bit), which is why its move during PH1 stood in for the bit | Both states are read 0.5 ns before PH1 falls, where integ2 samples integ1, so that each transition holds the whole charge of its bit, and the bits no longer follow the states. Refitted that way, the CI waveforms of the old stimulus already give c2 = 0.99984 to 0.99990 at all six conditions (rms2 1.5e-6 to 6.6e-6). The new stimulus gives 0.999847 to 0.999899 at the six conditions (runs pf_tt, pf_ss and pf_ff, extracted integ1), and at tt, -40 C, 1.32 V each of its four segments alone lies within 2.4e-5 of the others |
+| 6.13 | The first runs of the segmented stimulus gave c1 = 1.00002 at tt and 1.00004 at tt, -40 C, 1.32 V on the extracted integ1, with rms1 of 1.8e-4 | The input nets of the drawn integ1 couple into its summing nodes (1.6 fF from INP to SP and 3.1 fF from INN to SN in the extraction), so every input step moves v1 at once by -4.1e-4 of the step, in PH2 as in PH1. The old stimulus stepped its input only three times (-3.5e-4 there). The schematic shows 1.6e-6 | The integ1 fit takes the next input as a third regressor, and b1 is printed as the sum of both input terms. c1 is then 0.999845 at tt and 0.999873 at tt, -40 C, 1.32 V, with rms1 of 2.0e-5 and 2.1e-5 (run pf_tt) |
+| 6.14 | Read at the end of PH1, the schematic integ1 gives c1 = 1.000002 at tt, -40 C, 1.32 V with the new stimulus (run pf_tt_sch) and 0.999991 with the old one run by hand, where the old fit gave 0.999933 from the same waveform | integ1's bit-dependent step at the PH2D fall (6.12) had lowered the old c1, as the late DAC charge had raised c2 | None for the rows, which are judged on the extracted integ1 (0.999873 there). On the schematic, integ1 sits at its upper bound at the highest-gain condition |
+| 6.15 | With the local paths idle (`--at paths=0`, run pf_tt_bare), c2 is 0.999831 at tt and 0.999854 at tt, -40 C, 1.32 V, 2.6e-5 and 4.3e-5 below the fits with the paths on, where the path bench puts k2 near 9e-6. Stage 1 moves by 4.3e-5 and 4.4e-5 against 3.9e-5 | Not isolated. Each of the four segments gives 4.2e-5 to 4.6e-5 at -40 C, 1.32 V, so the difference is no scatter of the fit. It matches 4.4, where the path switches alone raised c2 by about 3e-5 | Open. Both fits stay below 1, but k2 from the path bench is about a quarter of what local path 2 does to integ2, which `make lpcaps` must allow for |
