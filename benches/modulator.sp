@@ -70,9 +70,11 @@ rbreak10 break10 0 1meg
 rbreak11 break11 0 1meg
 rbreak12 break12 0 1meg
 
-* reltol = 1e-4 keeps the truncation-error step short while the gates switch.
-* KLU gives the same time points as Sparse in less time.
-.options num_threads=1 rshunt=1e12 pivrel=1e-2 reltol=1e-4 klu
+* The swings follow the bit sequence, which any tolerance moves: reltol =
+* 5e-5 moves int1 swing at tt by 2.8 mV from 1e-4, and 1e-3 lands within
+* 2.4 mV of 5e-5 at 0.6 of the time points. KLU gives the same time points
+* as Sparse in less time.
+.options num_threads=1 rshunt=1e12 pivrel=1e-2 reltol=1e-3 klu
 
 .control
 save clk dout xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.rst i(vsupply) vdd
