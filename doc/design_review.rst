@@ -168,7 +168,9 @@ shows it where the part exists.
        gains 72.7 dB there against 67.8 dB to 70.0 dB at the corners, ota2
        76.5 dB to 77.1 dB against 73.2 dB to 74.7 dB, and the bare second
        integrator leaks only 3.3e-5 there against 1.5e-4 at tt.
-       int2_pole_cold_high is not met yet and stands in signoff/pending
+       With the pole fit read at the end of PH1 (``doc/failures.md`` 6.12),
+       int2_pole_cold_high is met on the extracted integ1 (c2 0.999891 to
+       0.999899 in ``signoff sim`` runs pf_tt, pf_ss and pf_ff)
 
 4. Findings on the first circuit
 ================================
@@ -213,10 +215,16 @@ against the design as built, by the run named in its last column.
        same stimulus. That comparison showed the excess to be no fit bias of
        the path: integ2 with its path removed still fits c2 = 1.0000065 at
        tt, -40 C, 1.32 V, above its bare leakage
-     - int2_pole and int2_pole_cold_high. int2_pole was met at every corner
-       on the schematic integ1 but gives 1.00001 at ff_hot on the extraction,
-       and int2_pole_cold_high reaches 1.00009; both stand in
-       ``signoff/pending``. Lowering OTA2's gain toward 60 dB is the next step
+     - int2_pole, int2_pole_cold_high and int2_pole_mismatch. The remaining
+       bias came from part of integ2's DAC charge arriving after PH2 ends,
+       where the states were read, while the old stimulus bits were the sign
+       of v2. The fit now reads the states at the end of PH1, and the
+       stimulus runs in four reset segments with bits fixed in advance
+       (``doc/failures.md`` 6.11 to 6.13). c2 is 0.999847 to 0.999899 at the
+       six conditions and 0.999831 to 0.999869 in the eight samples in
+       ``signoff sim`` runs on the extracted integ1. Local path 2 still
+       raises c2 by about four times what the path bench predicts (6.15),
+       listed under lpcaps_solve
    * - 17
      - CI could not land on a 2-core machine: 396 CPU-minutes once every
        modulator run converged.
@@ -231,8 +239,9 @@ against the design as built, by the run named in its last column.
        ss_cold, ff_hot and in the mismatch samples.
      - dc_mean, the swings and dc_mean_mismatch had no figure
      - Breakpoints through the clock generator's gate chain after every
-       clock edge and reltol = 1e-4 in the modulator deck
-       (``doc/failures.md`` item 3.4)
+       clock edge in the modulator deck (``doc/failures.md`` item 3.4). The
+       deck first also needed reltol = 1e-4; with the extracted integ1 every
+       corner and sample runs to the end at reltol = 1e-3 (5.11)
      - dc_mean, dc_mean_mismatch, int1_swing and int2_swing, run to the end
        at every corner and in every sample in CI
    * - 19

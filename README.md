@@ -305,13 +305,12 @@ otherwise.
 | ss_cold_bcs | ss | 1.14 V | -40 C | bcs |
 | ff_hot_wcs | ff | 1.32 V | 85 C | wcs |
 
-The figures below were made on 2026-12-23. The ota, startup, clockgen,
-comparator and dac runs are on the schematics of the present blocks (ota1
-not yet extracted). The cmfb and settle
-runs are on schematics from before the last change to ota1's booster (0.5 um /
-4 um), before the local paths moved to the delayed phases and before the
-0 V start of their decks. The pole runs are on the extracted integ1 of
-section 1.
+The figures below were made on 2026-12-24 with integ1 and ota1 simulated
+from their extraction. The cmfb, settle, path and modulator runs are run
+crossings3 on commit ed53943, with the modulator deck still at reltol = 1e-4.
+The ota, startup, clockgen, comparator, dac and pole runs are runs
+crossings_short and crossings_pole on commit a870bcd, with the segmented pole
+stimulus and the fit read at the end of PH1.
 
 | Bench and figure | ss_cold_low | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|
@@ -321,23 +320,26 @@ section 1.
 | ota: ota2 gain at 0.30 V (dB) | 63.7 | 67.6 | 61.9 | 72.7 |
 | ota: lowest phase margin (deg) | 83.0 | 81.5 | 81.8 | 83.0 |
 | ota: bias current (uA) | 12.77 | 9.16 | 14.21 | 7.45 |
-| cmfb: ota1 residual, overshoot (%) | 0.30, 0.31 | 0.59, 0 | 0.33, 0.35 | 0.52, 0 |
-| cmfb: ota2 residual, overshoot (%) | 0.06, 0.06 | 0.37, 0 | 0.09, 0.03 | 0.32, 0.01 |
-| settle: int1 settling (ns) | 64.0 | 58.9 | 53.7 | 79.6 |
+| cmfb: ota1 residual, overshoot (%) | 0.19, 0.20 | 0.79, 0 | 0.22, 0.22 | 0.68, 0 |
+| cmfb: ota2 residual, overshoot (%) | 0.12, 0.005 | 0.39, 0.015 | 0.10, 0.018 | 0.32, 0.003 |
+| settle: int1 settling, slower step (ns) | 70.5 | 72.3 | 56.0 | 86.9 |
 | startup: start (us) | 0 | 0 | 0 | 0 |
 | comparator: errors, resolve time (ns) | 0, 1.18 | 0, 0.52 | 0, 1.18 | 0, 0.44 |
 | dac: settling constant (ns) | 0.76 | 0.67 | 0.76 | 0.68 |
-| pole: c1 with its local path | 0.999889 | 0.999839 | 0.999866 | 1.00006 |
-| pole: c2 with its local path | 0.999827 | 0.99977 | 0.99980 | 0.99982 |
+| path: path1 and path2 charge ratio | 0.972, 0.999 | 0.970, 0.999 | 0.969, 0.998 | 0.975, 1.000 |
+| pole: c1 with its local path | 0.999825 | 0.999833 | 0.999807 | 0.999899 |
+| pole: c2 with its local path | 0.999825 | 0.999827 | 0.999785 | 0.999854 |
+| modulator: mean error (% FS) | 0.78 | 0.78 | 0 | 0 |
+| modulator: int1 and int2 swing (V) | 0.379, 0.277 | 0.349, 0.241 | 0.375, 0.267 | 0.345, 0.231 |
+| modulator: power (mW) | 0.393 | 0.327 | 0.437 | 0.323 |
 
-clockgen ran at every crossing with its phase edges in order. Two misses
-stand. ota1 falls to 55.0 dB at 0.45 V differential at ff_hot_low, while it
-holds 60.6 dB at 0.36 V, above the largest int1 swing (`doc/failures.md`
-1.11). c1 passes 1 at ff_hot_wcs (1.00006), where the wcs capacitors and the
-fast hot devices meet. Both are listed in `signoff/pending`
-(crossing_ota1_swing, crossing_int1_pole). The modulator runs at the
-crossings were stopped before their end, to leave the cores to CI, and the
-path bench was not run there; both are listed as crossing_runs.
+clockgen ran at every crossing with its phase edges in order, and every
+modulator run converted the whole 256 counted cycles. One miss stands. ota1
+falls to 55.0 dB at 0.45 V differential at ff_hot_low, while it holds
+60.6 dB at 0.36 V, and the largest int1 swing there is 0.349 V
+(`doc/failures.md` 1.11). It is listed as crossing_ota1_swing in
+`signoff/pending`. The settling of int1 at ff_hot_wcs, 86.9 ns against the
+90 ns limit, has the least margin of the crossings.
 
 Design failures met on the way are kept in `doc/failures.md`, and the design
 review with the cases it found in `doc/design_review.rst`.

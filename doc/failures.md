@@ -19,6 +19,7 @@ unless a section or row names the extracted integ1 and ota1.
 | 1.9 | ota bench operating point reached only by gmin stepping, which the bench must reject | Plain Newton iteration from a zero start does not find the boosted cascodes' bias | Operating-point guesses (.nodeset, tracking VDD and the swing target) in each bench loop; every corner then converges without stepping |
 | 1.10 | With the output at +/-0.225 V per side at ss_cold, the gain is 43.3 dB (ota1) and 58.0 dB (ota2), against the 60 dB that the plan asks over the state swing | The booster's gate-source voltage (0.33 V at ss_cold, 0.17 V at ff_hot) sets the folding node, so the NMOS cascode leaves saturation near 0.39 V at ss_cold. At tt the PMOS cascode left saturation first, because VBPC gave the PMOS source 0.32 V against a saturation voltage of 0.19 V | In ota1 a PMOS follower on its own well (MPLS, 2.5 uA from MPLB) shifts the folding node up into a long booster device (0.5 um / 3 um), so the folding node sits at 0.15 V to 0.24 V over the corners. MPCAS is doubled to 160 um and MPBPC widened to 2 um, so the source keeps about 0.25 V. ota1 then holds 63.5 dB to 65.8 dB at 0.45 V differential over the corners. ota2 is left as it was, since its state swing stays below 0.25 V and it holds 65.0 dB at 0.30 V |
 | 1.11 | At the ff, 85 C, 1.14 V crossing, ota1 gave 46.4 dB at 0.45 V differential with the booster device at 0.5 um / 4 um | The follower's shift and the booster's gate-source voltage move apart with temperature, so the folding node rose to 0.28 V hot while the supply was low | Booster device shortened to 3 um, which lowers the folding node by about 0.05 V. That crossing then gives 55.0 dB at 0.45 V and 60.6 dB at 0.36 V, above the largest int1 swing. |
+| 1.12 | ota1's common-mode error after a 50 mV step decays by about 0.45 a cycle for four cycles, then by only 0.83 a cycle, so 0.8 % to 1.1 % of the step is left after ten cycles (crossings3 at ff_hot_low; 1.082 % at ff_hot on the extracted ota1). The tail current source MPTAIL at 88 um / 2 um in place of 44 um / 1 um, to lower the tail's output conductance, raised the residual on the schematic ota1 at ff_hot from 0.923 % to 1.431 % (`signoff sim signoff/harsigma.toml cmfb --corner ff_hot --schematic`) | The slow part follows the summing-node common mode, which the Cs1 switches restore by Cs1 / (Cs1 + Cf1), that is by 1/6 a cycle, so the output common mode tracks whatever input-common-mode sensitivity the OTA has. The longer tail did not lower that sensitivity; its larger drain capacitance and the shifted current made it worse | Not taken. ota1_cm_settling stays listed with its three recorded attempts (1.12, 5.10, 6.16) |
 
 ## 2. Bias, clocks, comparator and dac
 
