@@ -170,7 +170,7 @@ shows it where the part exists.
        integrator leaks only 3.3e-5 there against 1.5e-4 at tt.
        With the pole fit read at the end of PH1 (``doc/failures.md`` 6.12),
        int2_pole_cold_high is met on the extracted integ1 (c2 0.999891 to
-       0.999899 in ``signoff sim`` runs pf_tt, pf_ss and pf_ff)
+       0.999899 in the CI run of e6fbacf)
 
 4. Findings on the first circuit
 ================================
@@ -221,8 +221,8 @@ against the design as built, by the run named in its last column.
        of v2. The fit now reads the states at the end of PH1, and the
        stimulus runs in four reset segments with bits fixed in advance
        (``doc/failures.md`` 6.11 to 6.13). c2 is 0.999847 to 0.999899 at the
-       six conditions and 0.999831 to 0.999869 in the eight samples in
-       ``signoff sim`` runs on the extracted integ1. Local path 2 still
+       six conditions and 0.999831 to 0.999869 in the eight samples on the
+       extracted integ1, in the CI run of e6fbacf. Local path 2 still
        raises c2 by about four times what the path bench predicts (6.15),
        listed under lpcaps_solve
    * - 17
@@ -232,8 +232,9 @@ against the design as built, by the run named in its last column.
      - A budget of 150 CPU-minutes for the whole of ``.ci/run``, with a
        target for each kind of run, and the halved-tolerance pole acceptance
        and the fit without the local paths moved to ``make fits``
-     - the README's CPU table from a fresh clone. Not met yet: listed as
-       ci_cpu_time in ``signoff/pending``
+     - the README's CPU table from a fresh clone. Not met yet: 308
+       CPU-minutes on e6fbacf after the settle and modulator decks were
+       shortened, listed as ci_cpu_time in ``signoff/pending``
    * - 18
      - The whole-modulator transient stopped with "Timestep too small" at
        ss_cold, ff_hot and in the mismatch samples.
@@ -280,8 +281,9 @@ against the design as built, by the run named in its last column.
      - A table of every kind of run with its count and measured time, CI
        fitting only the pole half with the local paths, and the slowdown
        measured once the extraction exists
-     - the README's CPU table from a fresh clone. Not met yet: listed as
-       ci_cpu_time in ``signoff/pending``
+     - the README's CPU table from a fresh clone. Not met yet: 308
+       CPU-minutes on e6fbacf after the settle and modulator decks were
+       shortened, listed as ci_cpu_time in ``signoff/pending``
    * - 23
      - The settle row of an analog configuration cannot pass while its bench
        holds blocks that have no layout, and xschem's netlists of those

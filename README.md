@@ -19,7 +19,7 @@ The block diagram is drawn by `scripts/block_diagram.py`.
 
 The rows below come from `signoff run signoff/harsigma.toml` and
 `signoff run signoff/integ1.toml` in `.ci/run` on a fresh clone of commit
-63e561e with an empty HOME. integ1 and ota1 are simulated from their
+e6fbacf with an empty HOME. integ1 and ota1 are simulated from their
 extracted layouts (Magic, capacitance only), every other block from its
 schematic with estimated wire loads. Each cell gives the worst value at that
 corner; "-" means the row is not run there. The mismatch rows run 8 (pole) or
@@ -36,52 +36,53 @@ corner; "-" means the row is not run there. The mismatch rows run 8 (pole) or
 | ota2_cm_overshoot | <= 5 % | 0.014 | 0.043 | 0.039 | cmfb | met |
 | ota1_cm_settling | <= 1 % | 0.42 | 0.20 | 1.08 | cmfb | pending |
 | ota2_cm_settling | <= 1 % | 0.24 | 0.06 | 0.39 | cmfb | met |
-| int1_settling | <= 90 ns | 57.4 | 83.0 | 68.5 | settle | met |
-| int1_pole | 0.9985 to 1 | 0.999880 | 0.999906 | 0.999845 | pole | met |
-| int2_pole | 0.9985 to 1 | 0.999893 | 0.999846 | 1.00001 | pole | pending |
-| int1_pole_mismatch | 0.9985 to 1 | 0.999870 to 0.999890 | - | - | pole | met |
-| int2_pole_mismatch | 0.9985 to 1 | 0.982828 to 0.999966 | - | - | pole | pending |
-| function_tt | <= 2 % FS | 0 | - | - | modulator | met |
-| dc_mean | <= 2 % FS | 0 | 0 | 0.78 | modulator | met |
+| int1_settling | <= 90 ns | 57.5 | 82.9 | 68.5 | settle | met |
+| int1_pole | 0.9985 to 1 | 0.999845 | 0.999841 | 0.999855 | pole | met |
+| int2_pole | 0.9985 to 1 | 0.999857 | 0.999847 | 0.999847 | pole | met |
+| int1_pole_mismatch | 0.9985 to 1 | 0.999840 to 0.999863 | - | - | pole | met |
+| int2_pole_mismatch | 0.9985 to 1 | 0.999831 to 0.999869 | - | - | pole | met |
+| function_tt | <= 2 % FS | 0.78 | - | - | modulator | met |
+| dc_mean | <= 2 % FS | 0.78 | 0.78 | 0.78 | modulator | met |
 | dc_mean_mismatch | <= 2 % FS | 0 to 0.78 | - | - | modulator | met |
-| int1_swing | <= 0.45 V | 0.349 | 0.346 | 0.348 | modulator | met |
-| int2_swing | <= 0.45 V | 0.237 | 0.231 | 0.237 | modulator | met |
+| int1_swing | <= 0.45 V | 0.344 | 0.346 | 0.355 | modulator | met |
+| int2_swing | <= 0.45 V | 0.234 | 0.231 | 0.235 | modulator | met |
 | power | <= 0.6 mW | 0.362 | - | - | modulator | met |
 | bias_startup | <= 20 us | 0 | 0 | 0 | startup | met |
 | ota1_gain_cold_high (-40 C, 1.32 V) | >= 60 dB | 72.9 | 73.1 | 72.6 | ota | met |
 | ota2_gain_cold_high (-40 C, 1.32 V) | >= 60 dB | 76.4 | 76.5 | 76.2 | ota | met |
-| int1_pole_cold_high (-40 C, 1.32 V) | 0.9985 to 1 | 0.999905 | 0.999935 | 0.999873 | pole | met |
-| int2_pole_cold_high (-40 C, 1.32 V) | 0.9985 to 1 | 1.00007 | 1.00003 | 1.00009 | pole | pending |
+| int1_pole_cold_high (-40 C, 1.32 V) | 0.9985 to 1 | 0.999873 | 0.999878 | 0.999866 | pole | met |
+| int2_pole_cold_high (-40 C, 1.32 V) | 0.9985 to 1 | 0.999897 | 0.999899 | 0.999891 | pole | met |
 | sndr, model_agreement | >= 80 dB, <= 1.5 % FS | not built | not built | not built | model | pending |
 | sndr_stretch, thd_stretch | >= 86 dB, <= -90 dBc | not built | not built | not built | model | stretch, gates nothing |
 
-`signoff run signoff/integ1.toml` in the same CI run ended `SIGNOFF PASS`:
-DRC with zero errors in the kit's KLayout deck, LVS matched, and
-int1_settling on the extracted integ1 was 57.4 ns (tt), 83.0 ns (ss_cold) and
-68.5 ns (ff_hot); its layout fault was caught by LVS.
+`signoff run signoff/harsigma.toml` ended `SIGNOFF OPEN`: spec had 23 of
+its 26 items passed, and the three open ones (ota1_cm_settling, sndr and
+model_agreement) are listed in `signoff/pending`. The ota1 cascode-bias
+fault was caught by ota1_dc_gain (51.3 dB to 53.2 dB), and the lock check
+passed. `signoff run signoff/integ1.toml` ended `SIGNOFF PASS`: DRC with zero
+errors in the kit's KLayout deck, LVS matched, int1_settling on the
+extracted integ1 as in the table, and its layout fault caught by LVS.
 
-`signoff run signoff/harsigma.toml` in that run ended `SIGNOFF FAIL`,
-because three rows missed on the extraction were not yet in
-`signoff/pending`: ota1_cm_settling, int2_pole and int2_pole_mismatch. They
-were added to it afterwards (commit 506b170), with their figures, and the
-README marks them pending. No fresh-clone run has been made since, so a
-`SIGNOFF OPEN` verdict with those rows listed is not yet shown.
-The three misses come from the extraction (`doc/failures.md` 6.9 to 6.11).
-In three of the eight mismatch samples the pole stimulus lets integ2's state
-run away to about 1 V, so those fits are void rather than low.
-The pole stimulus has since been split into reset segments and the pole fit
-reads its states at the end of PH1 (`doc/failures.md` 6.11 to 6.13). In
-`signoff sim` runs on the extracted integ1 after that change, int2_pole,
-int2_pole_cold_high and int2_pole_mismatch are met at every corner and
-sample, so their rows have left `signoff/pending`. The tables above still
-hold the figures of the CI run.
+ota1_cm_settling misses at ff_hot on the extracted ota1. After four fast
+cycles the common-mode error decays by only 0.83 a cycle, at the rate at
+which the Cs1 switches restore the summing-node common mode, and three
+recorded attempts did not bring it under 1 % (`doc/failures.md` 1.12, 5.10
+and 6.16).
+
+The pole bench drives both integrators open-loop in four reset segments of
+12 cycles, with inputs and bits fixed in advance, and the fit reads both
+states at the end of PH1, where integ2 samples integ1. The fit of integ1
+carries the next input as a regressor as well, because the extracted input
+wiring couples into the summing nodes (`doc/failures.md` 6.11 to 6.13).
+Read at the end of PH2 and driven by bits that followed v2, the fits had put
+c2 above 1 (1.00001 at ff_hot, up to 1.00009 at -40 C, 1.32 V).
 
 The modulator runs from a 0 V supply ramp with no operating point, and every
 run, at each corner and in each mismatch sample, converts the whole 256
 counted cycles. The deck places simulator breakpoints through the clock
-generator's gate chain after every clock edge and runs at reltol = 1e-4.
-Without them the transient stopped with "Timestep too small" at ss_cold,
-ff_hot and in the mismatch samples (`doc/failures.md`, item 3.4).
+generator's gate chain after every clock edge and runs at reltol = 1e-3.
+Without the breakpoints the transient stopped with "Timestep too small" at
+ss_cold, ff_hot and in the mismatch samples (`doc/failures.md`, item 3.4).
 
 OTA gain over the output swing is printed by the ota bench as a figure, not a
 row. ota1 is judged at 0.45 V differential, the int1_swing limit, and ota2 at
@@ -94,14 +95,12 @@ row. ota1 is judged at 0.45 V differential, the int1_swing limit, and ota2 at
 | ota2 gain at 0.30 V differential (dB) | 71.7 | 65.0 | 71.8 |
 | bias current from the bias block (uA) | 10.31 | 11.58 | 9.43 |
 
-The second integrator's pole was fitted above 1 because part of the DAC
-charge reaches integ2 after the end of PH2, where the states were read, and
-the old stimulus bits were the sign of v2 (`doc/failures.md` 6.12). Read at
-the end of PH1, c2 is 0.999847 to 0.999899 at the six conditions and 0.999831
-to 0.999869 in the eight mismatch samples (runs pf_tt, pf_ss, pf_ff and pf_mc of
-`doc/failures.md` section 6, on the extracted integ1). With the local paths idle, c2
-is 0.999854 at tt, -40 C, 1.32 V, so local path 2 raises it by 4.3e-5, about
-four times what the path bench predicts (6.15).
+With the local paths idle (`signoff sim ... pole --at paths=0` on the
+extracted integ1), c2 is 0.999831 at tt and 0.999854 at tt, -40 C, 1.32 V,
+so local path 2 raises it by 2.6e-5 and 4.3e-5, about four times what the
+path bench predicts (`doc/failures.md` 6.15). The T-networks are still those
+solved from the schematic fits, and are to be solved again from the pole
+runs (row lpcaps_solve).
 
 ## 2. Use
 
@@ -224,7 +223,8 @@ lpcaps2). `make fits` has not been run in full since the local paths moved
 to bottom-plate timing, ota1's booster changed and integ1 was drawn, so the
 T-networks are not yet solved again (row lpcaps_solve of `signoff/pending`).
 The runs that were made are in the table below, on schematics at the base
-tolerance, from pole runs of 2026-12-23.
+tolerance, from pole runs of 2026-12-23 with the earlier stimulus and the
+states read at the end of PH2.
 
 | Condition | c1, paths idle | c1, paths on | c2, paths idle | c2, paths on |
 |---|---|---|---|---|
@@ -264,32 +264,37 @@ model bench, whose SNDR it must fail, and is listed in `signoff/pending`.
 
 Each bench's run time below was read from its run folders (deck written to
 log closed) in the `signoff run` of `.ci/run` named in section 1, with eight
-runs sharing the eight cores of the CI host. Up to eleven runs shared the cores for the
-last half hour, while crossing runs (section 4.3) were going. The whole of
-`.ci/run` took 82 minutes and 485 CPU-minutes (user time of
-`time bash .ci/run`), against the 150 CPU-minutes that a 2-core host allows
-(row ci_cpu_time of `signoff/pending`).
+runs sharing the eight cores of the CI host. Up to two further `signoff sim`
+runs shared the cores for about half of it. The whole of `.ci/run` took
+49 minutes and 308 CPU-minutes (user time of `time bash .ci/run`), against
+the 150 CPU-minutes that a 2-core host allows (row ci_cpu_time of
+`signoff/pending`).
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| ota (harsigma.toml) | 6 | 12 | 55 |
-| cmfb | 3 | 525 | 1530 |
-| settle (harsigma.toml) | 3 | 413 | 1209 |
-| settle (integ1.toml) | 3 | 258 | 762 |
-| pole | 14 | 969 | 12295 |
-| startup | 3 | 6 | 16 |
-| modulator | 7 | 2890 | 19389 |
-| DRC, LVS, extraction and faults (integ1.toml) | 1 | 17 | 17 |
+| ota (harsigma.toml) | 6 | 12 | 47 |
+| cmfb | 3 | 445 | 1320 |
+| settle (harsigma.toml) | 3 | 155 | 439 |
+| settle (integ1.toml) | 3 | 114 | 340 |
+| pole | 14 | 683 | 8683 |
+| startup | 3 | 4 | 11 |
+| modulator | 7 | 1419 | 9724 |
+| DRC, LVS, extraction and faults (integ1.toml) | 1 | 14 | 14 |
+| ota1 cascode-bias fault (harsigma.toml) | 1 | 12 | 12 |
 
 The path, clockgen, comparator and dac benches feed no row, so `signoff run`
 skips them; they are run with `signoff sim` while designing. The targets
-of a modulator run of 300 s and a pole run of 150 s are not reached. A
-modulator run spends about 820 time points a clock cycle, 600 of them within
-20 ns of the clock edges, where the breakpoints and reltol that keep every
-corner converging hold the step near 25 ps; tolerance and step-limit
-changes that would shorten it moved the swings by more than their last digit
-(`doc/failures.md` 5.2 and 5.5). The extraction of integ1 slows a pole run
-1.88 times (633 s against 337 s of ngspice user time at tt, run alone).
+of a modulator run of 300 s and a pole run of 150 s are not reached. The
+modulator deck now runs at reltol = 1e-3, which took a run at ff_hot from
+287,452 to 179,193 time points; the swings it prints follow the bit
+sequence, which reltol = 5e-5 moves as far (`doc/failures.md` 5.11). About
+90 % of a modulator run goes into loading the kit's PSP devices, and the
+extraction draws each finger of ota1 as its own device (242 MOS in integ1
+against about 70 in its schematic). Wider fingers cost settling and
+common-mode settling (5.10). The settle bench holds its 0.1 ns step only
+over the two measured phases (5.6). Looser absolute and charge tolerances
+in the pole deck left c1 and c2 unchanged in six digits at 0.7 of the time
+(5.12), but are not yet taken.
 
 ### 4.3 Crossings
 
