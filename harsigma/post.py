@@ -178,6 +178,8 @@ def pole_figures(folder, name="pole.txt"):
 
 def pole(folder):
     """Figures rounded to the digits that the step-limit check holds."""
+    from .amplifier import check_log
+    check_log(folder)
     return {key: float(f"{value:.{POLE_DIGITS}g}") for key, value in pole_figures(folder).items()}
 
 
@@ -192,6 +194,8 @@ def path(folder):
     """Charge ratio of each path against its network on ideal switches, from
     the difference between a high and a low input level, over whole cycles
     counted from PH2 rising edges."""
+    from .amplifier import check_log
+    check_log(folder)
     names = [f"v{kind}{stage}{level}#branch" for kind in "qr" for stage in "12" for level in "hl"]
     data = measure.read_wrdata(folder / "path.txt", ["ph2", *names])
     time = data["time"]

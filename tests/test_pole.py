@@ -183,3 +183,20 @@ def test_deck_runs_past_the_last_state():
 
 def test_committed_stimulus_is_current():
     assert (ROOT / "benches/pole_stimulus.spice").read_text() == stimulus.stimulus()
+
+
+# ----------------------------------------------------------------------------
+# Simulator log
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bench", [post.pole, post.path])
+def test_fallback_log_is_refused(tmp_path, bench):
+    (tmp_path / "run.log").write_text("Note: Starting dynamic gmin stepping\nNo. of Data Rows : 9\n")
+    with pytest.raises(measure.MeasureError, match="gmin"):
+        bench(tmp_path)
+
+
+@pytest.mark.parametrize("bench", [post.pole, post.path])
+def test_missing_log_is_refused(tmp_path, bench):
+    with pytest.raises(measure.MeasureError, match="no simulator log"):
+        bench(tmp_path)

@@ -78,7 +78,7 @@ CI as a whole 396 CPU-minutes, against 150 CPU-minutes for a 2-core host.
 | 5.8 | In the cmfb bench a 2 ns step limit with breakpoints every 0.5 ns over the 3 ns before each sampled clock edge, from the step on, took 286 s against 324 s at tt. It moved the residuals from 0.4217 % to 0.4164 % (ota1) and from 0.2378 % to 0.2303 % (ota2), and the overshoots from 0 and 0.0135 % to 0.0006 % and 0.0371 %. These are `signoff sim signoff/harsigma.toml cmfb` runs on 698d367 with ota1 extracted | The limit sets only the quiet part of each cycle (348 of 805 time points). The points within 10 ns of the clock edges cost most of the run and remain. The figures are differences of a few microvolts on a 50 mV step, and a 0.25 ns limit moves them as far (0.4424 % and 0.2677 %, 371 s) | The 0.5 ns step limit is kept |
 | 5.9 | With 20 clock cycles before the common-mode step in place of 30 and the 0.5 ns limit kept, the cmfb bench took 248 s against 324 s at tt and moved the residuals to 0.4357 % and 0.2532 % and the ota2 overshoot to 0.0174 % | Not isolated. After 20 cycles the output common modes are within 10 uV of their level after 30, and the step placement moves the figures at that level | The 30 cycles are kept |
 | 5.10 | Magic extracts each finger of a PCell as its own device, so the extracted integ1 holds 242 MOS devices against about 70 in the schematic, and a pole run on it took 633 s against 337 s on the schematic. ota1 drawn with fewer, wider fingers (MPIN, MNCAS and MPLS at 10 um, MPCAS at 10 um, MPSRC at 8 um) brought integ1 to 182 devices and the pole run at tt from 569 s to 479 s, but int1 settling rose from 57.42 ns to 62.86 ns and ota1's common-mode residual at ff_hot from 1.082 % to 1.113 %. A first cut with one or two fingers per piece (107 devices) passed DRC and LVS but upset ota1's bias: the sinks carried 178 uA instead of 110 uA and the ota bench fell into gmin stepping. These are `signoff sim` runs on the extraction of 698d367 and of the trial layout | The kit's PSP model gives a current density that depends on finger width (NMOS at L = 2 um and 0.30 V: 0.91 uA/um at 6 um, 1.40 uA/um at 20 um, 1.61 uA/um at 30 um; PMOS at L = 1 um falls from 2.69 uA/um at 4 um to 0.50 uA/um at 40 um), so a mirror must keep its reference's finger width. The wider drains also add junction capacitance on the folding and output nodes | Not taken. The drawn fingers stay as they were |
-| 5.11 | A modulator run on the extracted integ1 took 2033 s at ff_hot with 287,452 time points (run alone beside other work), 90 % of it in loading the devices | The truncation error at reltol = 1e-4 sets the step while the clock generator's gates switch. The swings it prints are not resolved by that tolerance either: at tt, reltol = 5e-5 moved int1 swing from 0.3488 V to 0.3460 V and int2 swing from 0.2374 V to 0.2386 V in 2541 s, and the mean error from 0 to 0.78 % FS, because the bit sequence changes | reltol = 1e-3 taken. It ran 1272 s at ff_hot (179,193 points) and 1213 s at tt, with int1 swing 0.3436 V at tt (within 2.4 mV of the 5e-5 run), int2 swing 0.2343 V and power 0.3625 mW against 0.3623 mW. In `signoff sim` runs at ss_cold, tt and the four mismatch samples every run went to the end and met every row |
+| 5.11 | A modulator run on the extracted integ1 took 2033 s at ff_hot with 287,452 time points, 90 % of it in loading the devices (ngspice by hand on the ff_hot deck of the CI run of 63e561e, beside other work) | The truncation error at reltol = 1e-4 sets the step while the clock generator's gates switch. The swings it prints are not resolved by that tolerance either: at tt, reltol = 5e-5 moved int1 swing from 0.3488 V to 0.3460 V and int2 swing from 0.2374 V to 0.2386 V in 2541 s, and the mean error from 0 to 0.78 % FS, because the bit sequence changes | reltol = 1e-3 taken. It ran 1272 s at ff_hot (179,193 points) and 1213 s at tt, with int1 swing 0.3436 V at tt (within 2.4 mV of the 5e-5 run), int2 swing 0.2343 V and power 0.3625 mW against 0.3623 mW. The ff_hot, tt and 5e-5 runs are ngspice by hand on the CI decks of 63e561e. In `signoff sim` runs of the deck of 17b1e1a at ss_cold, tt and the four mismatch samples every run went to the end and met every row, and so did every run in the CI run of e6fbacf |
 | 5.12 | The pole run holds abstol = 1e-12 and chgtol = 1e-16 for its six-digit fits, and took 659 s (tt) and 602 s (tt, -40 C, 1.32 V) in the CI run of e6fbacf | With abstol = 1e-11 and chgtol = 1e-15 (`signoff sim signoff/harsigma.toml pole --corner tt`, beside that CI run) the two runs took 423 s and 481 s. c1 and c2 did not move in their six digits (0.999845, 0.999857 and 0.999873, 0.999897), b1 and dac2 did not move, and b2 moved by 2e-6 (0.503166 to 0.503168) | Not yet taken. It is shown at tt only, and b2 moves by two counts of its sixth digit |
 
 ## 6. Layout
