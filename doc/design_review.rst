@@ -233,8 +233,8 @@ against the design as built, by the run named in its last column.
        target for each kind of run, and the halved-tolerance pole acceptance
        and the fit without the local paths moved to ``make fits``
      - the README's CPU table from a fresh clone. Not met yet: 308
-       CPU-minutes on e6fbacf after the settle and modulator decks were
-       shortened, listed as ci_cpu_time in ``signoff/pending``
+       and 336 CPU-minutes on e6fbacf and 93d376d after the settle and
+       modulator decks were shortened, listed as ci_cpu_time in ``signoff/pending``
    * - 18
      - The whole-modulator transient stopped with "Timestep too small" at
        ss_cold, ff_hot and in the mismatch samples.
@@ -282,8 +282,8 @@ against the design as built, by the run named in its last column.
        fitting only the pole half with the local paths, and the slowdown
        measured once the extraction exists
      - the README's CPU table from a fresh clone. Not met yet: 308
-       CPU-minutes on e6fbacf after the settle and modulator decks were
-       shortened, listed as ci_cpu_time in ``signoff/pending``
+       and 336 CPU-minutes on e6fbacf and 93d376d after the settle and
+       modulator decks were shortened, listed as ci_cpu_time in ``signoff/pending``
    * - 23
      - The settle row of an analog configuration cannot pass while its bench
        holds blocks that have no layout, and xschem's netlists of those

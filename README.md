@@ -19,7 +19,8 @@ The block diagram is drawn by `scripts/block_diagram.py`.
 
 The rows below come from `signoff run signoff/harsigma.toml` and
 `signoff run signoff/integ1.toml` in `.ci/run` on a fresh clone of commit
-e6fbacf with an empty HOME. integ1 and ota1 are simulated from their
+93d376d with an empty HOME (the run on e6fbacf before it gave the same
+figures). integ1 and ota1 are simulated from their
 extracted layouts (Magic, capacitance only), every other block from its
 schematic with estimated wire loads. Each cell gives the worst value at that
 corner; "-" means the row is not run there. The mismatch rows run 8 (pole) or
@@ -264,23 +265,23 @@ model bench, whose SNDR it must fail, and is listed in `signoff/pending`.
 
 Each bench's run time below was read from its run folders (deck written to
 log closed) in the `signoff run` of `.ci/run` named in section 1, with eight
-runs sharing the eight cores of the CI host. Up to two further `signoff sim`
-runs shared the cores for about half of it. The whole of `.ci/run` took
-49 minutes and 308 CPU-minutes (user time of `time bash .ci/run`), against
-the 150 CPU-minutes that a 2-core host allows (row ci_cpu_time of
+runs sharing the eight cores of the CI host and no other work. The whole of
+`.ci/run` took 49 minutes and 336 CPU-minutes (user time of
+`time bash .ci/run`; 308 CPU-minutes in the run on e6fbacf), against the
+150 CPU-minutes that a 2-core host allows (row ci_cpu_time of
 `signoff/pending`).
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| ota (harsigma.toml) | 6 | 12 | 47 |
-| cmfb | 3 | 445 | 1320 |
-| settle (harsigma.toml) | 3 | 155 | 439 |
-| settle (integ1.toml) | 3 | 114 | 340 |
-| pole | 14 | 683 | 8683 |
-| startup | 3 | 4 | 11 |
-| modulator | 7 | 1419 | 9724 |
-| DRC, LVS, extraction and faults (integ1.toml) | 1 | 14 | 14 |
-| ota1 cascode-bias fault (harsigma.toml) | 1 | 12 | 12 |
+| ota (harsigma.toml) | 6 | 7 | 35 |
+| cmfb | 3 | 366 | 1078 |
+| settle (harsigma.toml) | 3 | 137 | 396 |
+| settle (integ1.toml) | 3 | 134 | 393 |
+| pole | 14 | 635 | 8147 |
+| startup | 3 | 4 | 10 |
+| modulator | 7 | 1472 | 10074 |
+| DRC, LVS, extraction and faults (integ1.toml) | 1 | 17 | 17 |
+| ota1 cascode-bias fault (harsigma.toml) | 1 | 14 | 14 |
 
 The path, clockgen, comparator and dac benches feed no row, so `signoff run`
 skips them; they are run with `signoff sim` while designing. The targets
