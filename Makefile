@@ -9,7 +9,7 @@ PYTHON   ?= python3
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists fixtures layout fits lpcaps stimulus sim crossings test check clean
+.PHONY: all netlists fixtures layout joined fits lpcaps stimulus sim crossings test check clean
 
 all: netlists
 
@@ -48,6 +48,19 @@ build/gds/integ1.gds: layout/integ1.py
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -b -r $< -rd out=$(@D)
 
+# Magic's extraction of ota1 and integ1 with each device's parallel fingers
+# joined (harsigma/fingers.py), which every bench that holds them simulates.
+# signoff still extracts the layout itself for LVS and compares this netlist
+# with the schematic and with its own capacitance.
+DRAWN := ota1 integ1
+
+joined: netlists layout
+	rm -rf build/extracted/magic
+	signoff extract signoff/extra/extract.toml $(DRAWN) --to build/extracted/magic
+	for cell in $(DRAWN); do \
+	    $(PYTHON) -m harsigma.fingers $$cell build/extracted/magic/$$cell.spice build/joined/$$cell.spice || exit 1; \
+	done
+
 # ----------------------------------------------------------------------------
 # Generated sources
 # ----------------------------------------------------------------------------
@@ -81,7 +94,7 @@ crossings: netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlists fixtures layout test
+check: netlists fixtures layout joined test
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config || status=1; \
