@@ -104,7 +104,7 @@ set wr_singlescale
 set wr_vecnames
 
 * make fits repeats this run at halved tolerances and a relaxed step limit
-option reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16
+option reltol=5e-4 abstol=5e-12 vntol=5e-7 chgtol=5e-16
 tran 0.2n 15.2u 0 1n uic
 wrdata pole.txt ph1 ph2 inp inn bit rstb v1p v1n v2p v2n
 .endc

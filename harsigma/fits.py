@@ -32,8 +32,8 @@ AGREEMENT = 2e-6             # largest move of c when the tolerances are halved
 # Deck variants
 # ----------------------------------------------------------------------------
 
-BASE_OPTIONS = "option reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16"
-FINE_OPTIONS = "option reltol=5e-5 abstol=5e-13 vntol=5e-7 chgtol=5e-17"
+BASE_OPTIONS = "option reltol=5e-4 abstol=5e-12 vntol=5e-7 chgtol=5e-16"
+FINE_OPTIONS = "option reltol=2.5e-4 abstol=2.5e-12 vntol=2.5e-7 chgtol=2.5e-16"
 BASE_TRAN = "tran 0.2n 15.2u 0 1n uic"
 RELAXED_TRAN = "tran 0.2n 15.2u 0 2n uic"
 

@@ -79,7 +79,9 @@ CI as a whole 396 CPU-minutes, against 150 CPU-minutes for a 2-core host.
 | 5.9 | With 20 clock cycles before the common-mode step in place of 30 and the 0.5 ns limit kept, the cmfb bench took 248 s against 324 s at tt and moved the residuals to 0.4357 % and 0.2532 % and the ota2 overshoot to 0.0174 % | Not isolated. After 20 cycles the output common modes are within 10 uV of their level after 30, and the step placement moves the figures at that level | The 30 cycles are kept |
 | 5.10 | Magic extracts each finger of a PCell as its own device, so the extracted integ1 holds 242 MOS devices against about 70 in the schematic, and a pole run on it took 633 s against 337 s on the schematic. ota1 drawn with fewer, wider fingers (MPIN, MNCAS and MPLS at 10 um, MPCAS at 10 um, MPSRC at 8 um) brought integ1 to 182 devices and the pole run at tt from 569 s to 479 s, but int1 settling rose from 57.42 ns to 62.86 ns and ota1's common-mode residual at ff_hot from 1.082 % to 1.113 %. A first cut with one or two fingers per piece (107 devices) passed DRC and LVS but upset ota1's bias: the sinks carried 178 uA instead of 110 uA and the ota bench fell into gmin stepping. These are `signoff sim` runs on the extraction of 698d367 and of the trial layout | The kit's PSP model gives a current density that depends on finger width (NMOS at L = 2 um and 0.30 V: 0.91 uA/um at 6 um, 1.40 uA/um at 20 um, 1.61 uA/um at 30 um; PMOS at L = 1 um falls from 2.69 uA/um at 4 um to 0.50 uA/um at 40 um), so a mirror must keep its reference's finger width. The wider drains also add junction capacitance on the folding and output nodes | Not taken. The drawn fingers stay as they were |
 | 5.11 | A modulator run on the extracted integ1 took 2033 s at ff_hot with 287,452 time points, 90 % of it in loading the devices (ngspice by hand on the ff_hot deck of the CI run of 63e561e, beside other work) | The truncation error at reltol = 1e-4 sets the step while the clock generator's gates switch. The swings it prints are not resolved by that tolerance either: at tt, reltol = 5e-5 moved int1 swing from 0.3488 V to 0.3460 V and int2 swing from 0.2374 V to 0.2386 V in 2541 s, and the mean error from 0 to 0.78 % FS, because the bit sequence changes | reltol = 1e-3 taken. It ran 1272 s at ff_hot (179,193 points) and 1213 s at tt, with int1 swing 0.3436 V at tt (within 2.4 mV of the 5e-5 run), int2 swing 0.2343 V and power 0.3625 mW against 0.3623 mW. The ff_hot, tt and 5e-5 runs are ngspice by hand on the CI decks of 63e561e. In `signoff sim` runs of the deck of 17b1e1a at ss_cold, tt and the four mismatch samples every run went to the end and met every row, and so did every run in the CI run of e6fbacf |
-| 5.12 | The pole run holds abstol = 1e-12 and chgtol = 1e-16 for its six-digit fits, and took 659 s (tt) and 602 s (tt, -40 C, 1.32 V) in the CI run of e6fbacf | With abstol = 1e-11 and chgtol = 1e-15 (`signoff sim signoff/harsigma.toml pole --corner tt`, beside that CI run) the two runs took 423 s and 481 s. c1 and c2 did not move in their six digits (0.999845, 0.999857 and 0.999873, 0.999897), b1 and dac2 did not move, and b2 moved by 2e-6 (0.503166 to 0.503168) | Not yet taken. It is shown at tt only, and b2 moves by two counts of its sixth digit |
+| 5.12 | The pole run holds abstol = 1e-12 and chgtol = 1e-16 for its six-digit fits, and took 659 s (tt) and 602 s (tt, -40 C, 1.32 V) in the CI run of e6fbacf | With abstol = 1e-11 and chgtol = 1e-15 (`signoff sim signoff/harsigma.toml pole --corner tt`, beside that CI run) the two runs took 423 s and 481 s. c1 and c2 did not move in their six digits (0.999845, 0.999857 and 0.999873, 0.999897), b1 and dac2 did not move, and b2 moved by 2e-6 (0.503166 to 0.503168) | Not taken in this form. It was shown at tt only, and b2 moved by two counts of its sixth digit. The tolerances of 5.14 replace it |
+| 5.13 | Magic writes each finger of a drawn transistor as its own device, so the extracted integ1 held 242 MOS devices and ota1 184, against 68 and 26 distinct devices, and device loading was 90 % of a modulator run | The kit's model is evaluated once per instance, and a run's cost follows the count of instances | `make joined` extracts both cells through `signoff/extra/extract.toml` and joins the fingers that share all four nets, model, w and l into one kit device with m equal to their count and the junction areas and perimeters averaged per finger (`harsigma/fingers.py`); signoff compares that netlist with the schematic and with its own capacitance, and LVS still runs on the layout. The kit's ng is not used, because it changes the model's gate charge: four 2.5 um fingers drive 3.55e-8 A of imaginary drain current for 1 V at 1 MHz on the gate, one device with ng = 4 only 2.58e-8 A, and m = 4 exactly 3.55e-8 A (ngspice by hand, tt), which `tests/test_fingers.py` checks at DC and for an AC drive on the gate and the drain. Over the first 6 us of the modulator deck at tt (ngspice by hand on the CI deck of 93d376d) the run took 66 s with 47,930 iterations against 108 s and 47,605, and the states stayed within 2.5 mV of each other, the size that any tolerance change moves them. The ota bench gives 70.01 dB and 85.2 deg for ota1 at tt, as before. Under mismatch a joined device takes one draw for all its fingers, as a schematic device with ng does |
+| 5.14 | The pole deck at reltol = 1e-3, abstol = 1e-11, chgtol = 1e-15 on the joined integ1 fitted c2 = 0.9998541 at tt, and at halved tolerances 0.9998562, a move of 2.1e-6 against the 2e-6 that the fit must hold | The fit of integ2 needs a step error of well under a microvolt a cycle, which reltol = 1e-3 does not give (rms2 2.4e-6 against 1.5e-6) | reltol = 5e-4, abstol = 5e-12, vntol = 5e-7, chgtol = 5e-16 taken. At tt that run took 165 s (ngspice by hand, beside seven modulator runs) and halving its tolerances moved c1 by 3e-8 and c2 by 3.2e-7 (0.99984508 and 0.99985617 against 0.99984505 and 0.99985649). c1 and c2 agree with the CI run of 93d376d (0.999845 and 0.999857 at reltol = 1e-4 on the separate fingers) within 1.4e-6. The 1 ns step limit is kept, because 2 ns moved c2 by 2.9e-6 (0.9998533), while 0.5 ns moved c1 by 1e-7 and c2 by 4.5e-7 (0.9998566), within their last printed digit. `make fits` now halves from these tolerances |
 
 ## 6. Layout
 
