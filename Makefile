@@ -67,7 +67,7 @@ joined: netlists layout
 
 # path bench, and the pole bench with and without the local paths and at
 # halved tolerances, at every corner and at -40 C, 1.32 V: eight pole runs per
-# corner, two at a time, each of 4 to 5 CPU-minutes at base tolerance
+# corner, two at a time, each of about 3 CPU-minutes at base tolerance
 fits: netlists
 	$(PYTHON) -m harsigma.fits --out data/integrator_fits.json
 

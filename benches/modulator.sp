@@ -40,22 +40,21 @@ cdout   dout 0 10f
 * Every clock edge sets off a chain of gates in clockgen and the comparator
 * strobe, with no breakpoint of its own. A Newton step that spans the chain
 * can fail, and with the kit's OSDI devices the retry starts from the failed
-* iterate, so the run stops. Breakpoints every 0.25 ns for 3 ns, then every
-* 0.5 ns up to 10 ns after each edge, hold the step short there. These
-* sources drive only their own resistors.
-vbreak0  break0  0 pulse(0 1 {clkstart + 0} 0.25n 0.25n {period / 2 - 0.25n} {period})
+* iterate, so the run stops. Breakpoints every 0.25 ns for 3 ns after each
+* edge, then every 0.5 ns up to 10.5 ns after each rising edge, hold the step
+* short there; the stops fell 4.3 ns to 7.2 ns after a rising edge and
+* within 0.5 ns of a falling one. These sources drive only their own
+* resistors.
+vbreak0  break0  0 pulse(0 1 {clkstart + 0}    0.25n 0.25n {period / 2 - 0.25n} {period})
 vbreak1  break1  0 pulse(0 1 {clkstart + 0.5n} 0.25n 0.25n {period / 2 - 0.25n} {period})
-vbreak2  break2  0 pulse(0 1 {clkstart + 1n} 0.25n 0.25n {period / 2 - 0.25n} {period})
+vbreak2  break2  0 pulse(0 1 {clkstart + 1n}   0.25n 0.25n {period / 2 - 0.25n} {period})
 vbreak3  break3  0 pulse(0 1 {clkstart + 1.5n} 0.25n 0.25n {period / 2 - 0.25n} {period})
-vbreak4  break4  0 pulse(0 1 {clkstart + 2n} 0.25n 0.25n {period / 2 - 0.25n} {period})
+vbreak4  break4  0 pulse(0 1 {clkstart + 2n}   0.25n 0.25n {period / 2 - 0.25n} {period})
 vbreak5  break5  0 pulse(0 1 {clkstart + 2.5n} 0.25n 0.25n {period / 2 - 0.25n} {period})
-vbreak6  break6  0 pulse(0 1 {clkstart + 3n} 0.5n 0.5n {period / 2 - 0.5n} {period})
-vbreak7  break7  0 pulse(0 1 {clkstart + 4n} 0.5n 0.5n {period / 2 - 0.5n} {period})
-vbreak8  break8  0 pulse(0 1 {clkstart + 5n} 0.5n 0.5n {period / 2 - 0.5n} {period})
-vbreak9  break9  0 pulse(0 1 {clkstart + 6n} 0.5n 0.5n {period / 2 - 0.5n} {period})
-vbreak10 break10 0 pulse(0 1 {clkstart + 7n} 0.5n 0.5n {period / 2 - 0.5n} {period})
-vbreak11 break11 0 pulse(0 1 {clkstart + 8n} 0.5n 0.5n {period / 2 - 0.5n} {period})
-vbreak12 break12 0 pulse(0 1 {clkstart + 9n} 0.5n 0.5n {period / 2 - 0.5n} {period})
+vbreak6  break6  0 pulse(0 1 {clkstart + 3n}   0.5n  0.5n  0.5n                 {period})
+vbreak7  break7  0 pulse(0 1 {clkstart + 5n}   0.5n  0.5n  0.5n                 {period})
+vbreak8  break8  0 pulse(0 1 {clkstart + 7n}   0.5n  0.5n  0.5n                 {period})
+vbreak9  break9  0 pulse(0 1 {clkstart + 9n}   0.5n  0.5n  0.5n                 {period})
 rbreak0  break0  0 1meg
 rbreak1  break1  0 1meg
 rbreak2  break2  0 1meg
@@ -66,9 +65,6 @@ rbreak6  break6  0 1meg
 rbreak7  break7  0 1meg
 rbreak8  break8  0 1meg
 rbreak9  break9  0 1meg
-rbreak10 break10 0 1meg
-rbreak11 break11 0 1meg
-rbreak12 break12 0 1meg
 
 * The swings follow the bit sequence, which any tolerance moves: reltol =
 * 5e-5 moves int1 swing at tt by 2.8 mV from 1e-4, and 1e-3 lands within
@@ -79,10 +75,12 @@ rbreak12 break12 0 1meg
 .control
 save clk dout xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.rst i(vsupply) vdd
 * Every node starts at 0 V with the supply, so no operating point is taken.
-* The 1 ns step limit stays because 10 ns moves the tt bitstream after the
-* settling cycles and the swings by 0.07 V. The run ends just after the last
-* counted cycle (release plus 289 clock periods).
-tran 0.5n 59.5u 0 1n uic
+* The 5 ns step limit holds the quiet part of each phase. The bit sequence
+* after the settling cycles follows any change of step or tolerance, so the
+* swings move by some tens of millivolts between settings (doc/failures.md
+* 5.5 and 5.13). The run ends just after the last counted cycle (release
+* plus 289 clock periods).
+tran 0.5n 59.5u 0 5n uic
 set wr_singlescale
 set wr_vecnames
 wrdata modulator.txt clk dout xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.rst i(vsupply) vdd

@@ -56,12 +56,6 @@ rbit    bit_source bit 1k
 rbitb   bitb_source bitb 1k
 rrstb   rstb_source rstb 1k
 
-* paths = 0 leaves the local paths idle for the whole run
-vlpen   lpen_source  0 pwl(0 0 1u {vdd * paths})
-vlpdis  lpdis_source 0 pwl(0 0 1u {vdd * (1 - paths)})
-rlpen   lpen_source  lpen  1k
-rlpdis  lpdis_source lpdis 1k
-
 * ----------------------------------------------------------------------------
 * Loop without its comparator
 * ----------------------------------------------------------------------------
@@ -80,21 +74,24 @@ cv2n    v2n 0 20f
 * ----------------------------------------------------------------------------
 * Local-path phases
 * ----------------------------------------------------------------------------
-* While lpen is low the paths idle with their input plates on the outputs and
-* their middle and output plates on VCMX.
+* The local paths take the phases of their integrators, as in the modulator,
+* from sources of their own. paths = 0 holds each at its idle level for the
+* whole run, with the input plates on the outputs and the middle and output
+* plates on VCMX.
 
-xlp1on   ph1   lp1   lpen  lpdis vdd 0 tgate
-xlp1off  vdd   lp1   lpdis lpen  vdd 0 tgate
-xlp2on   ph2   lp2   lpen  lpdis vdd 0 tgate
-xlp2off  0     lp2   lpdis lpen  vdd 0 tgate
-xlp1don  ph1d  lp1d  lpen  lpdis vdd 0 tgate
-xlp1doff vdd   lp1d  lpdis lpen  vdd 0 tgate
-xlp1dbon ph1db lp1db lpen  lpdis vdd 0 tgate
-xlp1dbof 0     lp1db lpdis lpen  vdd 0 tgate
-xlp2don  ph2d  lp2d  lpen  lpdis vdd 0 tgate
-xlp2doff 0     lp2d  lpdis lpen  vdd 0 tgate
-xlp2dbon ph2db lp2db lpen  lpdis vdd 0 tgate
-xlp2dbof vdd   lp2db lpdis lpen  vdd 0 tgate
+.param idle = {1 - paths}
+vlp1    lp1_source   0 pulse({vdd * idle} {vdd} {clock0 + gap} {edge} {edge} {high} {period})
+vlp1d   lp1d_source  0 pulse({vdd * idle} {vdd} {clock0 + gap} {edge} {edge} {high + delay} {period})
+vlp1db  lp1db_source 0 pulse({vdd * paths} 0 {clock0 + gap} {edge} {edge} {high + delay} {period})
+vlp2    lp2_source   0 pulse(0 {vdd * paths} {clock0 + period / 2 + gap} {edge} {edge} {high} {period})
+vlp2d   lp2d_source  0 pulse(0 {vdd * paths} {clock0 + period / 2 + gap} {edge} {edge} {high + delay} {period})
+vlp2db  lp2db_source 0 pulse({vdd} {vdd * idle} {clock0 + period / 2 + gap} {edge} {edge} {high + delay} {period})
+rlp1    lp1_source   lp1   50
+rlp1d   lp1d_source  lp1d  50
+rlp1db  lp1db_source lp1db 50
+rlp2    lp2_source   lp2   50
+rlp2d   lp2d_source  lp2d  50
+rlp2db  lp2db_source lp2db 50
 
 .options num_threads=1
 

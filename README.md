@@ -126,7 +126,7 @@ one is missing.
 | ngspice 45 | every bench |
 | xschem | netlists of the leaf cells |
 | KLayout | the integ1 layout script and its picture |
-| Magic and netgen | extraction and LVS, run by signoff |
+| Magic and netgen | extraction and LVS, run by signoff (`make joined` runs `signoff extract`) |
 | IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | devices, models, PCells and xschem symbols |
 | python3 with numpy and scipy | measurements, coefficient solver |
 
@@ -184,6 +184,19 @@ interdigitated, so that the ota bench can simulate it extracted alone. The
 picture below is drawn by `layout/plot.py`.
 
 ![integ1 layout](doc/integ1_layout.png)
+
+Magic writes every finger of a drawn transistor as its own device (242 in
+integ1 and 184 in ota1). `make joined` extracts both cells through
+`signoff/extra/extract.toml` and joins the fingers that share their four
+nets, model, w and l into one kit device with m equal to their count and
+the junction areas and perimeters averaged per finger
+(`harsigma/fingers.py`), which leaves 68 and 26 devices. m gives exactly the
+currents and charges of the separate fingers, while the kit's ng would
+change the model's gate charge (`doc/failures.md` 5.13). That netlist is
+the `extracted` of both cells in `signoff/harsigma.toml` and
+`signoff/integ1.toml`, so every bench simulates it. signoff compares it with
+the schematic and with the capacitance of its own extraction, and LVS still
+runs on the layout.
 
 The drawn cells have the sizes below, from signoff's LVS report
 (integ1) and the bounding box of the ota1 cell.

@@ -82,6 +82,8 @@ CI as a whole 396 CPU-minutes, against 150 CPU-minutes for a 2-core host.
 | 5.12 | The pole run holds abstol = 1e-12 and chgtol = 1e-16 for its six-digit fits, and took 659 s (tt) and 602 s (tt, -40 C, 1.32 V) in the CI run of e6fbacf | With abstol = 1e-11 and chgtol = 1e-15 (`signoff sim signoff/harsigma.toml pole --corner tt`, beside that CI run) the two runs took 423 s and 481 s. c1 and c2 did not move in their six digits (0.999845, 0.999857 and 0.999873, 0.999897), b1 and dac2 did not move, and b2 moved by 2e-6 (0.503166 to 0.503168) | Not taken in this form. It was shown at tt only, and b2 moved by two counts of its sixth digit. The tolerances of 5.14 replace it |
 | 5.13 | Magic writes each finger of a drawn transistor as its own device, so the extracted integ1 held 242 MOS devices and ota1 184, against 68 and 26 distinct devices, and device loading was 90 % of a modulator run | The kit's model is evaluated once per instance, and a run's cost follows the count of instances | `make joined` extracts both cells through `signoff/extra/extract.toml` and joins the fingers that share all four nets, model, w and l into one kit device with m equal to their count and the junction areas and perimeters averaged per finger (`harsigma/fingers.py`); signoff compares that netlist with the schematic and with its own capacitance, and LVS still runs on the layout. The kit's ng is not used, because it changes the model's gate charge: four 2.5 um fingers drive 3.55e-8 A of imaginary drain current for 1 V at 1 MHz on the gate, one device with ng = 4 only 2.58e-8 A, and m = 4 exactly 3.55e-8 A (ngspice by hand, tt), which `tests/test_fingers.py` checks at DC and for an AC drive on the gate and the drain. Over the first 6 us of the modulator deck at tt (ngspice by hand on the CI deck of 93d376d) the run took 66 s with 47,930 iterations against 108 s and 47,605, and the states stayed within 2.5 mV of each other, the size that any tolerance change moves them. The ota bench gives 70.01 dB and 85.2 deg for ota1 at tt, as before. Under mismatch a joined device takes one draw for all its fingers, as a schematic device with ng does |
 | 5.14 | The pole deck at reltol = 1e-3, abstol = 1e-11, chgtol = 1e-15 on the joined integ1 fitted c2 = 0.9998541 at tt, and at halved tolerances 0.9998562, a move of 2.1e-6 against the 2e-6 that the fit must hold | The fit of integ2 needs a step error of well under a microvolt a cycle, which reltol = 1e-3 does not give (rms2 2.4e-6 against 1.5e-6) | reltol = 5e-4, abstol = 5e-12, vntol = 5e-7, chgtol = 5e-16 taken. At tt that run took 165 s (ngspice by hand, beside seven modulator runs) and halving its tolerances moved c1 by 3e-8 and c2 by 3.2e-7 (0.99984508 and 0.99985617 against 0.99984505 and 0.99985649). c1 and c2 agree with the CI run of 93d376d (0.999845 and 0.999857 at reltol = 1e-4 on the separate fingers) within 1.4e-6. The 1 ns step limit is kept, because 2 ns moved c2 by 2.9e-6 (0.9998533), while 0.5 ns moved c1 by 1e-7 and c2 by 4.5e-7 (0.9998566), within their last printed digit. `make fits` now halves from these tolerances |
+| 5.15 | With breakpoints every 0.5 ns for 3 ns and every 1 ns up to 9 ns after each clock edge (12 in place of 26) and a 2 ns step limit, 5 of 15 modulator runs on the joined integ1 stopped with "Timestep too small" at vdd, 4.45 ns to 5.75 ns after a rising clock edge (tt samples 1 and 2, ff_hot samples 1 to 3; run m4, `signoff sim signoff/harsigma.toml modulator --corner tt,ss_cold,ff_hot`). Over the first 6 us at tt the change had saved 22 % of the Newton iterations | The stops fall where the comparator resolves after PH1 rises, the window in which 13 of the 18 stops of 3.4 fell, and 1 ns between breakpoints lets the step grow across it | Breakpoints every 0.25 ns for 3 ns after both edges and every 0.5 ns from 3 ns to 10.5 ns after the rising edge only. With a 2 ns step limit the runs at tt, ss_cold, ff_hot and the four tt samples all went to the end and met every row (runs m7a and m7b, 402 time points a cycle against 541 with the deck of 93d376d on the joined integ1, 856 s to 897 s of CPU a run with up to eleven runs sharing the eight cores). With a 5 ns limit, taken, the same seven runs went to the end again and met every row in 748 s to 759 s (runs m8a and m8b): mean error 0.78 % FS at tt and ff_hot and 0 at ss_cold, 0 to 0.78 % FS in the samples, swings 0.351 V and 0.245 V at tt and up to 0.381 V and 0.281 V at ss_cold, power 0.362 mW. The swings moved by up to 35 mV against the 2 ns runs, as the bit sequence after the settling cycles parts (5.5), and power by less than 0.1 uW |
+| 5.16 | The pole deck fed the local-path phases through twelve transmission gates of the IP's tgate, so that `make fits` could idle the paths, which added 24 transistors to the 194 of the loop | A bench switch stood where the modulator joins LP1 to LP2D straight to the phases | Each local-path phase now has its own pulse source through 50 ohm, with the timing of its phase, and paths = 0 holds each source at its idle level. At tt the run took 136 s against 165 s (two runs beside seven modulator runs, run p2), with c1 0.999845 and c2 0.999856, and 0.999873 and 0.999897 at -40 C, 1.32 V, against 0.999845, 0.999854, 0.999872 and 0.999899 with the gates |
 
 ## 6. Layout
 
