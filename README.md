@@ -81,7 +81,9 @@ c2 above 1 (1.00001 at ff_hot, up to 1.00009 at -40 C, 1.32 V).
 The modulator runs from a 0 V supply ramp with no operating point, and every
 run, at each corner and in each mismatch sample, converts the whole 256
 counted cycles. The deck places simulator breakpoints through the clock
-generator's gate chain after every clock edge and runs at reltol = 1e-3.
+generator's gate chain for 3 ns after every clock edge and on to 10.5 ns
+after every rising edge, where the comparator resolves, and runs at
+reltol = 1e-3 with a 5 ns step limit (`doc/failures.md` 5.15).
 Without the breakpoints the transient stopped with "Timestep too small" at
 ss_cold, ff_hot and in the mismatch samples (`doc/failures.md`, item 3.4).
 
