@@ -232,9 +232,10 @@ against the design as built, by the run named in its last column.
      - A budget of 150 CPU-minutes for the whole of ``.ci/run``, with a
        target for each kind of run, and the halved-tolerance pole acceptance
        and the fit without the local paths moved to ``make fits``
-     - the README's CPU table from a fresh clone. Not met yet: 308
-       and 336 CPU-minutes on e6fbacf and 93d376d after the settle and
-       modulator decks were shortened, listed as ci_cpu_time in ``signoff/pending``
+     - the README's CPU table from a fresh clone: 139 CPU-minutes on
+       fd49ebd (336 on 93d376d), with the fingers of the extraction joined
+       and the pole and modulator decks shortened; the model bench is not
+       built yet
    * - 18
      - The whole-modulator transient stopped with "Timestep too small" at
        ss_cold, ff_hot and in the mismatch samples.
@@ -281,9 +282,10 @@ against the design as built, by the run named in its last column.
      - A table of every kind of run with its count and measured time, CI
        fitting only the pole half with the local paths, and the slowdown
        measured once the extraction exists
-     - the README's CPU table from a fresh clone. Not met yet: 308
-       and 336 CPU-minutes on e6fbacf and 93d376d after the settle and
-       modulator decks were shortened, listed as ci_cpu_time in ``signoff/pending``
+     - the README's CPU table from a fresh clone: 139 CPU-minutes on
+       fd49ebd (336 on 93d376d), with the fingers of the extraction joined
+       and the pole and modulator decks shortened; the model bench is not
+       built yet
    * - 23
      - The settle row of an analog configuration cannot pass while its bench
        holds blocks that have no layout, and xschem's netlists of those

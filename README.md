@@ -20,7 +20,8 @@ The block diagram is drawn by `scripts/block_diagram.py`.
 The rows below come from `signoff run signoff/harsigma.toml` and
 `signoff run signoff/integ1.toml` in `.ci/run` on a fresh clone of commit
 93d376d with an empty HOME (the run on e6fbacf before it gave the same
-figures). integ1 and ota1 are simulated from their
+figures). The run on fd49ebd, with the joined extraction and the faster
+decks of section 4.2, met the same rows and missed the same three. integ1 and ota1 are simulated from their
 extracted layouts (Magic, capacitance only), every other block from its
 schematic with estimated wire loads. Each cell gives the worst value at that
 corner; "-" means the row is not run there. The mismatch rows run 8 (pole) or
@@ -279,38 +280,34 @@ model bench, whose SNDR it must fail, and is listed in `signoff/pending`.
 ### 4.2 Run time
 
 Each bench's run time below was read from its run folders (deck written to
-log closed) in the `signoff run` of `.ci/run` named in section 1, with eight
-runs sharing the eight cores of the CI host and no other work. The whole of
-`.ci/run` took 49 minutes and 336 CPU-minutes (user time of
-`time bash .ci/run`; 308 CPU-minutes in the run on e6fbacf), against the
-150 CPU-minutes that a 2-core host allows (row ci_cpu_time of
-`signoff/pending`).
+log closed) in the `signoff run` of `.ci/run` on a fresh clone of commit
+fd49ebd with an empty HOME, with eight runs sharing the eight cores of the
+CI host and no other work. The whole of `.ci/run` took 20 minutes and
+139 CPU-minutes (user time of `time bash .ci/run`, 336 on 93d376d), within
+the 150 CPU-minutes that a 2-core host allows. That run ended `SIGNOFF OPEN`
+for harsigma.toml (23 of 26 spec items, the three open ones listed in
+`signoff/pending`, faults passed) and `SIGNOFF PASS` for integ1.toml.
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| ota (harsigma.toml) | 6 | 7 | 35 |
-| cmfb | 3 | 366 | 1078 |
-| settle (harsigma.toml) | 3 | 137 | 396 |
-| settle (integ1.toml) | 3 | 134 | 393 |
-| pole | 14 | 635 | 8147 |
-| startup | 3 | 4 | 10 |
-| modulator | 7 | 1472 | 10074 |
-| DRC, LVS, extraction and faults (integ1.toml) | 1 | 17 | 17 |
-| ota1 cascode-bias fault (harsigma.toml) | 1 | 14 | 14 |
+| ota (harsigma.toml) | 6 | 4 | 19 |
+| cmfb | 3 | 222 | 638 |
+| settle (harsigma.toml) | 3 | 97 | 242 |
+| settle (integ1.toml) | 3 | 69 | 206 |
+| pole | 14 | 188 | 2135 |
+| startup | 3 | 5 | 14 |
+| modulator | 7 | 759 | 5032 |
 
 The path, clockgen, comparator and dac benches feed no row, so `signoff run`
-skips them; they are run with `signoff sim` while designing. The targets
-of a modulator run of 300 s and a pole run of 150 s are not reached. The
-modulator deck now runs at reltol = 1e-3, which took a run at ff_hot from
-287,452 to 179,193 time points; the swings it prints follow the bit
-sequence, which reltol = 5e-5 moves as far (`doc/failures.md` 5.11). About
-90 % of a modulator run goes into loading the kit's PSP devices, and the
-extraction draws each finger of ota1 as its own device (242 MOS in integ1
-against about 70 in its schematic). Wider fingers cost settling and
-common-mode settling (5.10). The settle bench holds its 0.1 ns step only
-over the two measured phases (5.6). Looser absolute and charge tolerances
-in the pole deck left c1 and c2 unchanged in six digits at 0.7 of the time
-(5.12), but are not yet taken.
+skips them; they are run with `signoff sim` while designing. Three changes
+brought the run time down from 336 CPU-minutes. Every bench simulates ota1
+and integ1 with their parallel fingers joined (section 3.3,
+`doc/failures.md` 5.13). The pole deck runs at reltol = 5e-4, where halving
+the tolerances moves c2 by 3.2e-7 (5.14), and drives the local-path phases
+from its own sources (5.16). The modulator deck keeps its finest
+breakpoints only where the comparator resolves and takes a 5 ns step limit
+(5.15). The model bench and its fault are not built yet and will add to
+this figure.
 
 ### 4.3 Crossings
 
