@@ -19,14 +19,12 @@ The block diagram is drawn by `scripts/block_diagram.py`.
 
 The rows below come from `signoff run signoff/harsigma.toml` and
 `signoff run signoff/integ1.toml` in `.ci/run` on a fresh clone of commit
-93d376d with an empty HOME (the run on e6fbacf before it gave the same
-figures). The run on fd49ebd, with the joined extraction and the faster
-decks of section 4.2, met the same rows and missed the same three. integ1 and ota1 are simulated from their
-extracted layouts (Magic, capacitance only), every other block from its
-schematic with estimated wire loads. Each cell gives the worst value at that
-corner; "-" means the row is not run there. The mismatch rows run 8 (pole) or
-4 (modulator) fixed-seed samples at tt. Rows marked pending stand in
-`signoff/pending` with their reason.
+fd49ebd with an empty HOME. integ1 and ota1 are simulated from their
+extracted layouts (Magic, capacitance only, parallel fingers joined), every
+other block from its schematic with estimated wire loads. Each cell gives
+the worst value at that corner; "-" means the row is not run there. The
+mismatch rows run 8 (pole) or 4 (modulator) fixed-seed samples at tt. Rows
+marked pending stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -34,36 +32,37 @@ corner; "-" means the row is not run there. The mismatch rows run 8 (pole) or
 | ota2_dc_gain | >= 60 dB | 73.7 | 74.0 | 73.3 | ota | met |
 | ota1_phase_margin (lower of PH1 and PH2) | >= 60 deg | 85.2 | 85.6 | 83.7 | ota | met |
 | ota2_phase_margin (lower of PH1 and PH2) | >= 60 deg | 82.8 | 84.0 | 81.2 | ota | met |
-| ota1_cm_overshoot | <= 5 % | 0 | 0.20 | 0.001 | cmfb | met |
-| ota2_cm_overshoot | <= 5 % | 0.014 | 0.043 | 0.039 | cmfb | met |
-| ota1_cm_settling | <= 1 % | 0.42 | 0.20 | 1.08 | cmfb | pending |
-| ota2_cm_settling | <= 1 % | 0.24 | 0.06 | 0.39 | cmfb | met |
+| ota1_cm_overshoot | <= 5 % | 0.010 | 0.20 | 0 | cmfb | met |
+| ota2_cm_overshoot | <= 5 % | 0.046 | 0.048 | 0.004 | cmfb | met |
+| ota1_cm_settling | <= 1 % | 0.40 | 0.20 | 1.09 | cmfb | pending |
+| ota2_cm_settling | <= 1 % | 0.19 | 0.05 | 0.42 | cmfb | met |
 | int1_settling | <= 90 ns | 57.5 | 82.9 | 68.5 | settle | met |
-| int1_pole | 0.9985 to 1 | 0.999845 | 0.999841 | 0.999855 | pole | met |
-| int2_pole | 0.9985 to 1 | 0.999857 | 0.999847 | 0.999847 | pole | met |
-| int1_pole_mismatch | 0.9985 to 1 | 0.999840 to 0.999863 | - | - | pole | met |
-| int2_pole_mismatch | 0.9985 to 1 | 0.999831 to 0.999869 | - | - | pole | met |
+| int1_pole | 0.9985 to 1 | 0.999845 | 0.999841 | 0.999854 | pole | met |
+| int2_pole | 0.9985 to 1 | 0.999856 | 0.999847 | 0.999848 | pole | met |
+| int1_pole_mismatch | 0.9985 to 1 | 0.999839 to 0.999854 | - | - | pole | met |
+| int2_pole_mismatch | 0.9985 to 1 | 0.999845 to 0.999879 | - | - | pole | met |
 | function_tt | <= 2 % FS | 0.78 | - | - | modulator | met |
-| dc_mean | <= 2 % FS | 0.78 | 0.78 | 0.78 | modulator | met |
+| dc_mean | <= 2 % FS | 0.78 | 0 | 0.78 | modulator | met |
 | dc_mean_mismatch | <= 2 % FS | 0 to 0.78 | - | - | modulator | met |
-| int1_swing | <= 0.45 V | 0.344 | 0.346 | 0.355 | modulator | met |
-| int2_swing | <= 0.45 V | 0.234 | 0.231 | 0.235 | modulator | met |
+| int1_swing | <= 0.45 V | 0.351 | 0.381 | 0.355 | modulator | met |
+| int2_swing | <= 0.45 V | 0.245 | 0.281 | 0.225 | modulator | met |
 | power | <= 0.6 mW | 0.362 | - | - | modulator | met |
 | bias_startup | <= 20 us | 0 | 0 | 0 | startup | met |
 | ota1_gain_cold_high (-40 C, 1.32 V) | >= 60 dB | 72.9 | 73.1 | 72.6 | ota | met |
 | ota2_gain_cold_high (-40 C, 1.32 V) | >= 60 dB | 76.4 | 76.5 | 76.2 | ota | met |
-| int1_pole_cold_high (-40 C, 1.32 V) | 0.9985 to 1 | 0.999873 | 0.999878 | 0.999866 | pole | met |
-| int2_pole_cold_high (-40 C, 1.32 V) | 0.9985 to 1 | 0.999897 | 0.999899 | 0.999891 | pole | met |
+| int1_pole_cold_high (-40 C, 1.32 V) | 0.9985 to 1 | 0.999873 | 0.999879 | 0.999865 | pole | met |
+| int2_pole_cold_high (-40 C, 1.32 V) | 0.9985 to 1 | 0.999897 | 0.999898 | 0.999893 | pole | met |
 | sndr, model_agreement | >= 80 dB, <= 1.5 % FS | not built | not built | not built | model | pending |
 | sndr_stretch, thd_stretch | >= 86 dB, <= -90 dBc | not built | not built | not built | model | stretch, gates nothing |
 
 `signoff run signoff/harsigma.toml` ended `SIGNOFF OPEN`: spec had 23 of
 its 26 items passed, and the three open ones (ota1_cm_settling, sndr and
 model_agreement) are listed in `signoff/pending`. The ota1 cascode-bias
-fault was caught by ota1_dc_gain (51.3 dB to 53.2 dB), and the lock check
-passed. `signoff run signoff/integ1.toml` ended `SIGNOFF PASS`: DRC with zero
-errors in the kit's KLayout deck, LVS matched, int1_settling on the
-extracted integ1 as in the table, and its layout fault caught by LVS.
+fault was caught by ota1_dc_gain (51.3 dB to 53.2 dB). No `../shared` stood
+beside that clone, so its lock check was not applicable.
+`signoff run signoff/integ1.toml` ended `SIGNOFF PASS`: DRC with zero errors
+in the kit's KLayout deck, LVS matched, int1_settling on the extracted
+integ1 as in the table, and its layout fault caught by LVS.
 
 ota1_cm_settling misses at ff_hot on the extracted ota1. After four fast
 cycles the common-mode error decays by only 0.83 a cycle, at the rate at
