@@ -55,7 +55,7 @@ build/gds/integ1.gds: layout/integ1.py
 DRAWN := ota1 integ1
 
 joined: netlists layout
-	rm -rf build/extracted/magic
+	rm -rf build/extracted/magic build/joined
 	signoff extract signoff/extra/extract.toml $(DRAWN) --to build/extracted/magic
 	for cell in $(DRAWN); do \
 	    $(PYTHON) -m harsigma.fingers $$cell build/extracted/magic/$$cell.spice build/joined/$$cell.spice || exit 1; \
