@@ -285,7 +285,9 @@ CI host and no other work. The whole of `.ci/run` took 20 minutes and
 139 CPU-minutes (user time of `time bash .ci/run`, 336 on 93d376d), within
 the 150 CPU-minutes that a 2-core host allows. That run ended `SIGNOFF OPEN`
 for harsigma.toml (23 of 26 spec items, the three open ones listed in
-`signoff/pending`, faults passed) and `SIGNOFF PASS` for integ1.toml.
+`signoff/pending`, faults passed) and `SIGNOFF PASS` for integ1.toml. A
+second fresh-clone run, on 83b0cae with the same circuits and decks, ended
+the same way in 17 minutes and 115 CPU-minutes.
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
