@@ -10,8 +10,9 @@
 * First OTA in its integrator
 * ----------------------------------------------------------------------------
 
-.subckt loop1 vdd ref sig tgt ph1 ph1b ph2 ph2b target=0
-xota    sp sn xp xn cmc vbcm ibias vdd 0 ota1
+.subckt loop1 vdd ref sig tgt ph1 ph1b ph2 ph2b target=0 rdc=100Meg ldc=1n nac=0
+xota    spin sn xp xn cmc vbcm ibias vdd 0 ota1
+vnoise  spin sp dc 0 ac {nac}
 vbias   ibias ibias_block 0
 
 * own bias block, its second output into a copy of the OTA's bias diode
@@ -60,8 +61,10 @@ cwop    yp 0 20f
 cwon    yn 0 20f
 
 * DC paths and servos below 1 Hz
-rdcp    sp biasp 100Meg noisy=0
-rdcn    sn biasn 100Meg noisy=0
+rdcp    sp dcp {rdc} noisy=0
+rdcn    sn dcn {rdc} noisy=0
+ldcp    dcp biasp {ldc}
+ldcn    dcn biasn {ldc}
 ebiasp  biasp vcmx servo 0 0.5
 ebiasn  biasn vcmx servo 0 -0.5
 bservo  servo_drive 0 v = 10 * (v(tgt) - v(xp) + v(xn))
@@ -87,8 +90,9 @@ ccm     cmc 0 1
 * Second OTA in its integrator
 * ----------------------------------------------------------------------------
 
-.subckt loop2 vdd ref sig tgt ph1 ph1b ph2 ph2b target=0
-xota    sp sn xp xn cmc vbcm ibias vdd 0 ota2
+.subckt loop2 vdd ref sig tgt ph1 ph1b ph2 ph2b target=0 rdc=100Meg ldc=1n nac=0
+xota    spin sn xp xn cmc vbcm ibias vdd 0 ota2
+vnoise  spin sp dc 0 ac {nac}
 vbias   ibias ibias_block 0
 
 * own bias block, its first output into a copy of the OTA's bias diode
@@ -121,8 +125,10 @@ xcmfb   yp yn cmc vcmo vbcm ph1 ph1b ph2 ph2b vdd 0 cmfb2
 cwop    yp 0 10f
 cwon    yn 0 10f
 
-rdcp    sp biasp 100Meg noisy=0
-rdcn    sn biasn 100Meg noisy=0
+rdcp    sp dcp {rdc} noisy=0
+rdcn    sn dcn {rdc} noisy=0
+ldcp    dcp biasp {ldc}
+ldcn    dcn biasn {ldc}
 ebiasp  biasp vcmx servo 0 0.5
 ebiasn  biasn vcmx servo 0 -0.5
 bservo  servo_drive 0 v = 10 * (v(tgt) - v(xp) + v(xn))
