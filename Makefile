@@ -5,11 +5,12 @@
 PDK_ROOT ?= /opt/pdk
 KIT      := $(PDK_ROOT)/ihp-sg13g2
 PYTHON   ?= python3
+CORNER   ?= tt
 
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists fixtures layout joined fits lpcaps stimulus sim crossings test check clean
+.PHONY: all netlists fixtures layout joined fits lpcaps stimulus model sweep sim crossings test check clean
 
 all: netlists
 
@@ -76,6 +77,20 @@ lpcaps: data/integrator_fits.json
 
 stimulus:
 	$(PYTHON) -m harsigma.stimulus
+
+# ----------------------------------------------------------------------------
+# Loop model
+# ----------------------------------------------------------------------------
+
+# The Verilated loop model alone, from the parameters of one corner; never
+# in CI. MODEL_PARAMETERS=tests/cases/model_ideal.json runs the ideal loop.
+MODEL_PARAMETERS ?= data/model/$(CORNER).json
+
+model:
+	$(PYTHON) -m harsigma.sweep model $(MODEL_PARAMETERS) --corner $(CORNER) --out build/model
+
+sweep:
+	$(PYTHON) -m harsigma.sweep sweep $(MODEL_PARAMETERS) --corner $(CORNER) --out build/model
 
 # ----------------------------------------------------------------------------
 # Simulation and checks
