@@ -20,6 +20,12 @@ HALF_SCALE = 0.5
 
 
 def modulator(folder):
+    return modulator_run(folder)[0]
+
+
+def modulator_run(folder):
+    """Figures of the transistor run, with its counted bits and the
+    differential states of both integrators at cycle 32."""
     from .amplifier import check_log
     check_log(folder)
     data = measure.read_wrdata(folder / "modulator.txt",
@@ -48,7 +54,7 @@ def modulator(folder):
 
     state1 = measure.sample(time, data["xdut.v1p"] - data["xdut.v1n"], [settled])[0]
     state2 = measure.sample(time, data["xdut.v2p"] - data["xdut.v2n"], [settled])[0]
-    return {
+    figures = {
         "mean_error_pct": measure.mean_error_pct(bits, HALF_SCALE),
         "bit_mean": float(bits.mean()),
         "int1_swing_v": measure.largest(states1),
@@ -59,6 +65,7 @@ def modulator(folder):
         "int2_state32_v": float(state2),
         "release_us": release * 1e6,
     }
+    return figures, bits, float(state1), float(state2)
 
 
 def _supply_current(data):
@@ -188,6 +195,7 @@ def pole(folder):
 # ----------------------------------------------------------------------------
 
 PATH_CYCLES = (4, 10)
+PATH_SWING = 0.1            # V, the deck's swing about VDD/2
 
 
 def path(folder):

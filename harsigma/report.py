@@ -11,28 +11,38 @@ import numpy as np
 from . import measure
 
 
-def run(bench, compute, digits=9):
-    """Calls compute(folder) on the run folder that SIGNOFF_DIR names and
-    prints its figures as 'name = value' lines. Figures come as a dict or as
-    (name, value) pairs, a value may be an array. Any failure prints one line
-    starting with 'Error:' and returns 1, so the run carries no figure."""
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("Error: SIGNOFF_DIR is not set")
-        return 1
-    try:
-        figures = compute(Path(folder))
-    except (measure.MeasureError, OSError, ValueError) as error:
-        print(f"Error: {bench}: {error}")
-        return 1
+def figure_lines(figures, digits=9):
+    """'name = value' lines of figures given as a dict or as (name, value)
+    pairs, a value may be an array. A value that is not finite raises."""
     pairs = figures.items() if isinstance(figures, dict) else figures
     lines = []
     for name, values in pairs:
         for value in np.atleast_1d(values):
             if not np.isfinite(value):
-                print(f"Error: {bench}: {name} is not finite")
-                return 1
+                raise measure.MeasureError(f"{name} is not finite")
             lines.append(f"{name} = {value:.{digits}g}")
+    return lines
+
+
+def print_figures(figures, digits=9):
+    print("\n".join(figure_lines(figures, digits)))
+    sys.stdout.flush()
+
+
+def run(bench, compute, digits=9):
+    """Calls compute(folder) on the run folder that SIGNOFF_DIR names and
+    prints its figures. Any failure prints one line starting with 'Error:'
+    and returns 1, so the run carries no figure."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("Error: SIGNOFF_DIR is not set")
+        return 1
+    try:
+        lines = figure_lines(compute(Path(folder)), digits)
+    except (measure.MeasureError, OSError, ValueError) as error:
+        print(f"Error: {bench}: {error}")
+        sys.stdout.flush()
+        return 1
     print("\n".join(lines))
     sys.stdout.flush()
     return 0
