@@ -10,7 +10,7 @@ CORNER   ?= tt
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists fixtures layout joined fits lpcaps stimulus model sweep sim crossings test check clean
+.PHONY: all netlists fixtures layout joined fits lpcaps stimulus model-data model sweep sim crossings test check clean
 
 all: netlists
 
@@ -85,6 +85,12 @@ stimulus:
 # The Verilated loop model alone, from the parameters of one corner; never
 # in CI. MODEL_PARAMETERS=tests/cases/model_ideal.json runs the ideal loop.
 MODEL_PARAMETERS ?= data/model/$(CORNER).json
+
+# each corner's parameters from the model bench, about a CPU-minute a corner
+model-data: netlists layout joined
+	signoff sim signoff/harsigma.toml model --corner tt,ss_cold,ff_hot --samples 0 --out build/signoff/model-data
+	$(PYTHON) -m harsigma.sweep collect build/signoff/model-data/spec/model --out data/model \
+	    --commit "$$(git rev-parse --short HEAD)"
 
 model:
 	$(PYTHON) -m harsigma.sweep model $(MODEL_PARAMETERS) --corner $(CORNER) --out build/model

@@ -316,3 +316,77 @@ against the design as built, by the run named in its last column.
      - The model decks take configured cells only from the netlist signoff
        supplies, and fail on a redefinition warning
      - not built yet; pending with the model bench (model)
+
+5. Findings on the plan for the model and the datasheet
+=======================================================
+
+The plan for the real-number model, its block simulations, the agreement
+run, the datasheet and the top-level symbol was read against the
+specification and the project by one reviewer who had no part in it. Each
+finding was shown with short ideal-loop scripts or short ngspice decks, with
+no transistor run of the modulator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The only operating point of an integrator OTA ties each summing node
+       to VCMX through 100 Mohm. Its 4kT/R, integrated on Cf1 and referred
+       to the Cs1 input, is 1.45 uV/sqrt(Hz) at 1 kHz against 77 nV/sqrt(Hz)
+       of the thermal budget, so the model's SNDR would read 57 dB at every
+       corner and the DAC-swap fault could not be judged.
+     - Breaks sndr and the model fault
+     - Every element that exists only for the operating point carries
+       noisy=0, the DC paths are opened above a few hertz by series
+       inductors in the noise cases, and the noise is referred to a source in
+       series with the OTA input. The deck lists every generator, and a
+       bench element above 1 % of the total fails the block
+     - ``tests/test_blocks.py`` (a noisy DC path fails the share check, a
+       noiseless one leaves the amplifier's 4kTR), and the model bench at
+       every corner
+   * - 28
+     - A DAC simulation that holds the extracted integ1 costs 71 s to 110 s,
+       one set of block simulations 85 s or more, and thirteen sets 18 to
+       27 CPU-minutes, four of them never read.
+     - CI may not land on a 2-core machine
+     - The DAC deck holds the dac, the schematic integ2 and a Cs1 load, the
+       agreement runs only in the three unseeded modulator runs, and each
+       set is timed
+     - the README's CPU table from a fresh clone
+   * - 29
+     - The user testbench draws the modulator bench, so a test that runs it
+       to its end is an eighth whole-modulator transient.
+     - Adds 10 CPU-minutes or more to CI
+     - The stop time is a parameter (59.5 us by default), and the test runs
+       20 ns and checks for errors and redefined subcircuits
+     - ``tests/test_testbench.py``
+   * - 30
+     - With the DAC bit held at +1 and zero input, v2 reaches -0.98 V in
+       four cycles, beyond ota2's measured transfer. A compressed step reads
+       w2 low, and w2 20 % low takes the model's SNDR from 85.4 dB to
+       82.2 dB.
+     - Can break sndr falsely
+     - The bit alternates every cycle with the input at mid-scale, w2 is
+       fitted with c2 v2 and b2 v1 as known terms, and the deck fails where
+       a state leaves 0.3 V
+     - ``tests/test_blocks.py`` (w2 recovered within 0.1 % through an ideal
+       integrator, a state beyond 0.3 V fails), and the DAC deck at every
+       corner
+   * - 31
+     - The model's c1 from the OTA gain and the path bench's k1 is 0.999976
+       at tt, while the pole bench fits 0.999845, so the transistor
+       integrator leaks about six times what its DC gain predicts. The only
+       stored c without the paths comes from an earlier circuit and would
+       make the paths appear to lower c1.
+     - A datasheet that contradicts itself
+     - The datasheet gives the model's c with its two terms beside the pole
+       bench's fitted c, leaves out the column without the paths and says
+       why, and gives the gap, its likely cause and its effect on SNDR in
+       one sentence
+     - doc/datasheet.md, section 5

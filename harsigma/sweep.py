@@ -148,13 +148,40 @@ def run_sweep(parameters, corner, out):
         print(f"c{stage} sweep  SNDR {min(row[2] for row in rows):.2f} to {max(row[2] for row in rows):.2f} dB")
 
 
+def collect(source, target, commit):
+    """Copies each corner's parameters from the model bench's run folders."""
+    target.mkdir(parents=True, exist_ok=True)
+    written = 0
+    for folder in sorted(Path(source).iterdir()):
+        found = folder / "model_parameters.json"
+        if not found.is_file() or "_sample_" in folder.name:
+            continue
+        record = json.loads(found.read_text())
+        record["generator"] = (f"make model-data on {commit}: the model bench's block simulations at "
+                               f"{folder.name}, copied by harsigma/sweep.py collect; do not edit")
+        (target / f"{folder.name}.json").write_text(json.dumps(record, indent=1) + "\n")
+        written += 1
+    if written == 0:
+        raise MeasureError(f"no model_parameters.json under {source}")
+    print(f"{written} corners written to {target}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m harsigma.sweep")
-    parser.add_argument("command", choices=["model", "sweep"])
-    parser.add_argument("parameters", help="JSON file with the model parameters under 'parameters'")
+    parser.add_argument("command", choices=["model", "sweep", "collect"])
+    parser.add_argument("parameters", help="JSON file with the model parameters under 'parameters', "
+                        "or for collect the model bench's spec folder")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default="build/model")
+    parser.add_argument("--commit", default="an unnamed commit")
     args = parser.parse_args(argv)
+    if args.command == "collect":
+        try:
+            collect(Path(args.parameters), Path(args.out), args.commit)
+        except (MeasureError, OSError, ValueError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        return 0
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
