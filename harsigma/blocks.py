@@ -50,9 +50,21 @@ def assemble(deck, header, netlist):
     return "\n".join(text) + "\n"
 
 
-def log_problem(log):
-    """First line of an ngspice log that voids a block run, or None."""
+def log_problem(log, gmin_after=None):
+    """First line of an ngspice log that voids a block run, or None. With
+    gmin_after, a completed gmin stepping is accepted after the first line
+    that starts with that text, and nowhere before it."""
     from .amplifier import operating_point_fallback
+    if gmin_after is not None:
+        start = log.find("\n" + gmin_after)
+        if start < 0:
+            return f"no line starts with '{gmin_after}'"
+        head, tail = log[:start], log[start:]
+        started = tail.count("Starting dynamic gmin stepping")
+        if started != tail.count("Dynamic gmin stepping completed"):
+            return "a gmin stepping did not complete"
+        tail = tail.replace("Starting dynamic gmin stepping", "").replace("Dynamic gmin stepping completed", "")
+        log = head + tail
     for line in log.splitlines():
         lowered = line.strip().lower()
         if "redefinition of .subckt" in lowered:
@@ -65,7 +77,7 @@ def log_problem(log):
     return None
 
 
-def simulate(name, deck, folder, header, netlist):
+def simulate(name, deck, folder, header, netlist, gmin_after=None):
     """Runs one block deck in its own subfolder, whose run.log is the ngspice
     log. Returns the subfolder."""
     where = Path(folder) / name
@@ -82,7 +94,7 @@ def simulate(name, deck, folder, header, netlist):
     log = log_path.read_text(errors="replace") if log_path.is_file() else ""
     if result.returncode != 0:
         raise BlockError(f"block {name}: ngspice exited with {result.returncode}")
-    problem = log_problem(log)
+    problem = log_problem(log, gmin_after)
     if problem:
         raise BlockError(f"block {name}: {problem}")
     return where
@@ -348,7 +360,11 @@ def parameters(folder, header=None, netlist=None, temperature=None, cells=None):
     rs2 = capacitor["cs2"] / capacitor["cf2"]
     rd2 = capacitor["cd2"] / capacitor["cf2"]
 
-    where = simulate("ota", DECKS / "ota.sp", folder, header, netlist)
+    # The operating points away from zero output may need gmin stepping at
+    # ss_cold, because each starts from the zero-output guesses. A completed
+    # stepping ends on the circuit itself, so it is accepted there; the
+    # zero-output point, which gives b and c, must come from plain Newton.
+    where = simulate("ota", DECKS / "ota.sp", folder, header, netlist, gmin_after="gain ")
     log = (where / "run.log").read_text()
     gain1, gain2 = ota_tables(log)
     blocks = noise_blocks(log)

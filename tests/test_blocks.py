@@ -237,3 +237,14 @@ def test_integrator_coefficients():
     assert c == pytest.approx(1 - 0.2 / 1000 / (1 + 1.2 / 1000))
     assert b == pytest.approx(0.2 / (1 + 1.2 / 1000))
     assert blocks.integrator(1000.0, 0.2, 0.2, 1e-5)[1] == pytest.approx(c + 1e-5)
+
+
+def test_gmin_stepping_is_accepted_only_after_the_first_point():
+    done = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    late = f"output 0 0\ngain 3000 4000\n{done}output 0.4 0.4\ngain 2000 1000\n"
+    early = f"{done}output 0 0\ngain 3000 4000\n"
+    assert blocks.log_problem(late, gmin_after="gain ") is None
+    assert blocks.log_problem(early, gmin_after="gain ")
+    assert blocks.log_problem(late)
+    broken = "output 0 0\ngain 3000 4000\nNote: Starting dynamic gmin stepping\nWarning: gmin stepping failed\n"
+    assert blocks.log_problem(broken, gmin_after="gain ")
