@@ -110,3 +110,19 @@ netgen flow, all run through `signoff/integ1.toml`. A run named pf_NAME below is
 | 6.14 | Read at the end of PH1, the schematic integ1 gives c1 = 1.000002 at tt, -40 C, 1.32 V with the new stimulus (run pf_tt_sch) and 0.999991 with the old one run by hand, where the old fit gave 0.999933 from the same waveform | integ1's bit-dependent step at the PH2D fall (6.12) had lowered the old c1, as the late DAC charge had raised c2 | None for the rows, which are judged on the extracted integ1 (0.999873 there). On the schematic, integ1 sits at its upper bound at the highest-gain condition |
 | 6.15 | With the local paths idle (`--at paths=0`, run pf_tt_bare), c2 is 0.999831 at tt and 0.999854 at tt, -40 C, 1.32 V, 2.6e-5 and 4.3e-5 below the fits with the paths on, where the path bench puts k2 near 9e-6. Stage 1 moves by 4.3e-5 and 4.4e-5 against 3.9e-5 | Not isolated. Each of the four segments gives 4.2e-5 to 4.6e-5 at -40 C, 1.32 V, so the difference is no scatter of the fit. It matches 4.4, where the path switches alone raised c2 by about 3e-5 | Open. Both fits stay below 1, but k2 from the path bench is about a quarter of what local path 2 does to integ2, which `make lpcaps` must allow for |
 | 6.16 | With cmfb1's switched capacitors raised from 300 fF to 450 fF (2.25 times the 200 fF coupling capacitors, drawn at 17.32 um and passing DRC and LVS), ota1's common-mode residual ten cycles after the step was 1.072 % at ff_hot (1.082 % before) and rose from 0.42 % to 0.49 % at tt (`signoff sim signoff/harsigma.toml cmfb --corner ff_hot,tt` on the extracted ota1) | The residual is not set by the charge shared per cycle. A slower part of the common-mode loop sets the tail that is left after ten cycles | Not taken. The row stays listed |
+
+## 7. Model and its block simulations
+
+Each failure below was met while the real-number model and its block
+simulations (`benches/blocks/`, `harsigma/blocks.py`) were built. A run named
+model-data is `make model-data` on 9a5e483 (`signoff sim signoff/harsigma.toml
+model` at the three corners, with the extracted ota1).
+
+| No. | Seen | Cause | Fix |
+|---|---|---|---|
+| 7.1 | The model gives 75.5 dB SNDR at tt, 76.6 dB at ss_cold and 74.7 dB at ff_hot for the -6 dBFS tone (run model-data), against 80 dB, and 85.3 dB at tt with its noise off | ota1's input-referred noise is 40 uV rms from 20 Hz to 20 kHz at tt (44 uV at ff_hot), nearly all flicker noise. The input pair (4 x 5 um / 0.5 um a side, about 10 um2) gives 23 uV a device, the PMOS sources 12 uV and the NMOS sinks 8 uV. An SC integrator without correlated double sampling passes its OTA's low-frequency noise to its input one to one, and the plan's budget assumed 4 uV from an input pair of large area | Open. Listed in `signoff/pending` with its figures |
+| 7.2 | The first noise run referred 500 uV rms in band to the Cs1 input, with the 100 Mohm DC paths already noiseless | Below about 160 Hz the DC path, not Cf1, sets the summing node, so the input transfer falls while the OTA's noise gain does not | In the noise cases a 1 GH inductor in series with each DC path opens it above about 1.5 Hz, and the noise is referred to a source in series with the OTA input |
+| 7.3 | DC paths of 10 Gohm for the noise cases moved ota1's gain at zero output from 3165 to 2544 | Gate and switch leakage across 10 Gohm shifts the summing-node common mode, as 1.8 found | The DC paths stay at 100 Mohm for the operating point |
+| 7.4 | ota1's gain at 0.45 V read 2430 with the input driven on one side, against 1474 with the loop's differential probes | At a differential output the OTA turns input common mode into differential output, which a one-sided source excites | The gain runs are driven by the differential probes alone, and the noise source is switched on only for the noise runs |
+| 7.5 | At ss_cold the OTA deck's operating points at 0.40 V to 0.50 V needed gmin stepping, which the deck rejected (run model-data) | Each operating point starts from guesses made for zero output | A completed gmin stepping is accepted after the zero-output point, which gives b and c and must still converge by plain Newton iteration |
+| 7.6 | The model's noise was the same for every seed | In Verilator 5.046 a task that passes an inout argument on to a nested task hands it zero in place of the incoming value | The generator state is an indexed array of the module; a test compares the noise of two seeds |
