@@ -10,7 +10,7 @@ CORNER   ?= tt
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists fixtures layout joined fits lpcaps stimulus model-data model sweep sim crossings test check clean
+.PHONY: all netlists fixtures layout joined fits lpcaps stimulus model-data model sweep datasheet sim crossings test check clean
 
 all: netlists
 
@@ -97,6 +97,11 @@ model:
 
 sweep:
 	$(PYTHON) -m harsigma.sweep sweep $(MODEL_PARAMETERS) --corner $(CORNER) --out build/model
+
+# the datasheet's plots, from the last signoff run of harsigma.toml and the
+# model parameters in data/model
+datasheet:
+	$(PYTHON) scripts/datasheet.py build/signoff/harsigma/spec --model data/model --out doc
 
 # ----------------------------------------------------------------------------
 # Simulation and checks
