@@ -10,7 +10,7 @@
 * First OTA in its integrator
 * ----------------------------------------------------------------------------
 
-.subckt loop1 vdd ref sig tgt ph1 ph1b ph2 ph2b target=0 rdc=100Meg ldc=1n nac=0
+.subckt loop1 vdd ref sig tgt ph1 ph1b ph2 ph2b target=0 rdc=100Meg ldc=1n nac=0 csum=1e-18
 xota    spin sn xp xn cmc vbcm ibias vdd 0 ota1
 vnoise  spin sp dc 0 ac {nac}
 vbias   ibias ibias_block 0
@@ -65,6 +65,8 @@ rdcp    sp dcp {rdc} noisy=0
 rdcn    sn dcn {rdc} noisy=0
 ldcp    dcp biasp {ldc}
 ldcn    dcn biasn {ldc}
+csump   sp 0 {csum}
+csumn   sn 0 {csum}
 ebiasp  biasp vcmx servo 0 0.5
 ebiasn  biasn vcmx servo 0 -0.5
 bservo  servo_drive 0 v = 10 * (v(tgt) - v(xp) + v(xn))
@@ -90,7 +92,7 @@ ccm     cmc 0 1
 * Second OTA in its integrator
 * ----------------------------------------------------------------------------
 
-.subckt loop2 vdd ref sig tgt ph1 ph1b ph2 ph2b target=0 rdc=100Meg ldc=1n nac=0
+.subckt loop2 vdd ref sig tgt ph1 ph1b ph2 ph2b target=0 rdc=100Meg ldc=1n nac=0 csum=1e-18
 xota    spin sn xp xn cmc vbcm ibias vdd 0 ota2
 vnoise  spin sp dc 0 ac {nac}
 vbias   ibias ibias_block 0
@@ -129,6 +131,8 @@ rdcp    sp dcp {rdc} noisy=0
 rdcn    sn dcn {rdc} noisy=0
 ldcp    dcp biasp {ldc}
 ldcn    dcn biasn {ldc}
+csump   sp 0 {csum}
+csumn   sn 0 {csum}
 ebiasp  biasp vcmx servo 0 0.5
 ebiasn  biasn vcmx servo 0 -0.5
 bservo  servo_drive 0 v = 10 * (v(tgt) - v(xp) + v(xn))

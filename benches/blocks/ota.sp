@@ -19,13 +19,16 @@ vzero   zero      0  0
 .include ../ota_loops.spice
 
 * Integrating phase (PH2), x1 and x2 for the gain over output. x1n and x2n
-* hold zero output for the noise run, and the inductors in series with their
-* DC paths open those paths above a few hertz, so that the noise run sees the
-* capacitive network alone.
+* hold zero output for the noise run. Their DC paths are opened above a few
+* hertz by series inductors, and 10 uF on each summing node shunts every
+* current noise there. The continuous .noise run would integrate the switch
+* and gate leakage noise on Cf, where the clocked circuit moves it as a
+* charge of about i T a cycle, some 40 dB less at 1 kHz; the switches' own
+* noise is the kT/C term of the model.
 x1      vdd ref_src ref_src target low high high low loop1
-x1n     vdd ref_src ref_src zero   low high high low loop1 ldc=1G
+x1n     vdd ref_src ref_src zero   low high high low loop1 ldc=1G csum=10u
 x2      vdd ref_src ref_src target low high high low loop2
-x2n     vdd ref_src ref_src zero   low high high low loop2 ldc=1G
+x2n     vdd ref_src ref_src zero   low high high low loop2 ldc=1G csum=10u
 
 .options num_threads=1 method=gear reltol=1e-4 itl1=500
 
