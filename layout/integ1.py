@@ -25,13 +25,13 @@ SIZES = {
     # ota1
     "MPREF":    ("pmos",  4.0, 1.0,  1),
     "MPTAIL":   ("pmos", 44.0, 1.0, 11),
-    "MPIN":     ("pmos", 10.0, 0.5,  2),   # MPINP, MPINN in two pieces each
+    "MPIN":     ("pmos", 100.0, 1.0, 20),  # MPINP, MPINN in two pieces each
     "MNSINK":   ("nmos", 30.0, 2.0,  5),   # MNSINKP, MNSINKN in four pieces each
     "MNCAS":    ("nmos", 10.0, 0.5,  2),   # MNCASP, MNCASN in two pieces each
-    "MNAUX":    ("nmos",  0.5, 3.0,  1),
-    "MPAUX":    ("pmos",  1.0, 1.0,  1),
+    "MNAUX":    ("nmos",  0.7, 4.2,  1),
+    "MPAUX":    ("pmos",  4.2, 4.0,  1),
     "MPLS":     ("pmos", 20.0, 0.5,  4),
-    "MPLB":     ("pmos",  1.0, 1.0,  1),
+    "MPLB":     ("pmos",  2.0, 2.0,  1),
     "MPCAS":    ("pmos", 40.0, 1.0,  8),   # MPCASP, MPCASN in four pieces each
     "MPSRC":    ("pmos", 32.0, 2.0,  8),   # MPSRCP, MPSRCN in two pieces each
     "MPBN":     ("pmos",  2.0, 1.0,  1),
@@ -435,7 +435,7 @@ def draw_ota(cell, nets, dx, dy):
     canvas = Canvas(cell, dx, dy, nets,
                     {net: OTA_IN_INTEG1.get(net, net if net in OTA_PORTS else "xota/" + net) for net in OTA_NETS})
     ota = Rows(canvas, OTA_NETS, 20.0)
-    for _ in range(5):
+    for _ in range(6):
         ota.row()
 
     # sinks, interdigitated
@@ -464,62 +464,67 @@ def draw_ota(cell, nets, dx, dy):
     ota.mos(1, "MNCAS",     48.22, "OUTP", "GCP", "FOLDP", "VSS")  # MNCASP
     ota.tap(1,   51.78, "VSS")
     ota.mos(1, "MNAUX",     54.28, "GCP", "LSP", "VSS", "VSS")  # MNAUXP
-    ota.mos(1, "MNAUX",     59.46, "GCN", "LSN", "VSS", "VSS")  # MNAUXN
-    ota.tap(1,   64.64, "VSS")
+    ota.mos(1, "MNAUX",     60.66, "GCN", "LSN", "VSS", "VSS")  # MNAUXN
+    ota.tap(1,   67.04, "VSS")
 
     ota.tap(2,   20.00, "VDD")
     ota.mos(2, "MPBN",      22.50, "VBN", "IBIAS", "VDD", "VDD")
     ota.mos(2, "MPAUX",     25.68, "GCP", "IBIAS", "VDD", "VDD")  # MPAUXP
-    ota.mos(2, "MPREF",     28.86, "IBIAS", "IBIAS", "VDD", "VDD")
-    ota.mos(2, "MPTAIL",    32.04, "TAIL", "IBIAS", "VDD", "VDD")
-    ota.tap(2,   49.02, "VDD")
-    ota.mos(2, "MPAUX",     51.52, "GCN", "IBIAS", "VDD", "VDD")  # MPAUXN
-    ota.mos(2, "MPBPC",     54.70, "VBPC", "VBPC", "VDD", "VDD")
-    ota.mos(2, "MPBCM",     58.88, "VBCM", "VBCM", "VDD", "VDD")
-    ota.mos(2, "MPLB",      63.06, "LSP", "IBIAS", "VDD", "VDD")  # MPLBP
-    ota.mos(2, "MPLB",      66.24, "LSN", "IBIAS", "VDD", "VDD")  # MPLBN
-    ota.tap(2,   69.42, "VDD")
-    ota.tap(2,   73.92, "TAIL")
-    ota.mos(2, "MPIN",      76.42, "FOLDN", "INP", "TAIL", "TAIL")  # MPINP
-    ota.mos(2, "MPIN",      79.98, "FOLDP", "INN", "TAIL", "TAIL")  # MPINN
-    ota.mos(2, "MPIN",      83.54, "FOLDP", "INN", "TAIL", "TAIL")  # MPINN
-    ota.mos(2, "MPIN",      87.10, "FOLDN", "INP", "TAIL", "TAIL")  # MPINP
-    ota.tap(2,   90.66, "TAIL")
-    ota.tap(2,   94.96, "LSP")
-    ota.mos(2, "MPLS",      97.46, "VSS", "FOLDP", "LSP", "LSP")  # MPLSP
-    ota.tap(2,  105.58, "LSN")
-    ota.mos(2, "MPLS",     108.08, "VSS", "FOLDN", "LSN", "LSN")  # MPLSN
+    ota.mos(2, "MPREF",     31.86, "IBIAS", "IBIAS", "VDD", "VDD")
+    ota.mos(2, "MPTAIL",    35.04, "TAIL", "IBIAS", "VDD", "VDD")
+    ota.tap(2,   52.02, "VDD")
+    ota.mos(2, "MPAUX",     54.52, "GCN", "IBIAS", "VDD", "VDD")  # MPAUXN
+    ota.mos(2, "MPBPC",     60.70, "VBPC", "VBPC", "VDD", "VDD")
+    ota.mos(2, "MPBCM",     64.88, "VBCM", "VBCM", "VDD", "VDD")
+    ota.mos(2, "MPLB",      69.06, "LSP", "IBIAS", "VDD", "VDD")  # MPLBP
+    ota.mos(2, "MPLB",      73.24, "LSN", "IBIAS", "VDD", "VDD")  # MPLBN
+    ota.tap(2,   77.42, "VDD")
+    ota.tap(2,   81.92, "LSP")
+    ota.mos(2, "MPLS",      84.42, "VSS", "FOLDP", "LSP", "LSP")  # MPLSP
+    ota.tap(2,   92.54, "LSN")
+    ota.mos(2, "MPLS",      95.04, "VSS", "FOLDN", "LSN", "LSN")  # MPLSN
 
-    ota.tap(3,   20.00, "VDD")
-    ota.mos(3, "MPCAS",     22.50, "OUTP", "VBPC", "SRCP", "VDD")  # MPCASP
-    ota.mos(3, "MPCAS",     35.34, "OUTN", "VBPC", "SRCN", "VDD")  # MPCASN
-    ota.tap(3,   48.18, "VDD")
-    ota.mos(3, "MPCAS",     50.68, "OUTN", "VBPC", "SRCN", "VDD")  # MPCASN
-    ota.mos(3, "MPCAS",     63.52, "OUTP", "VBPC", "SRCP", "VDD")  # MPCASP
-    ota.tap(3,   76.36, "VDD")
-    ota.mos(3, "MPCAS",     78.86, "OUTP", "VBPC", "SRCP", "VDD")  # MPCASP
-    ota.mos(3, "MPCAS",     91.70, "OUTN", "VBPC", "SRCN", "VDD")  # MPCASN
-    ota.tap(3,  104.54, "VDD")
-    ota.mos(3, "MPCAS",    107.04, "OUTN", "VBPC", "SRCN", "VDD")  # MPCASN
-    ota.mos(3, "MPCAS",    119.88, "OUTP", "VBPC", "SRCP", "VDD")  # MPCASP
-    ota.tap(3,  132.72, "VDD")
+    # input pair in common centroid, a well tie between pieces
+    ota.tap(3,   20.00, "TAIL")
+    ota.mos(3, "MPIN",      22.50, "FOLDN", "INP", "TAIL", "TAIL")  # MPINP
+    ota.tap(3,   51.90, "TAIL")
+    ota.mos(3, "MPIN",      54.40, "FOLDP", "INN", "TAIL", "TAIL")  # MPINN
+    ota.tap(3,   83.80, "TAIL")
+    ota.mos(3, "MPIN",      86.30, "FOLDP", "INN", "TAIL", "TAIL")  # MPINN
+    ota.tap(3,  115.70, "TAIL")
+    ota.mos(3, "MPIN",     118.20, "FOLDN", "INP", "TAIL", "TAIL")  # MPINP
+    ota.tap(3,  147.60, "TAIL")
 
     ota.tap(4,   20.00, "VDD")
-    ota.mos(4, "MPSRC",     22.50, "SRCP", "CMC", "VDD", "VDD")  # MPSRCP
-    ota.tap(4,   43.34, "VDD")
-    ota.mos(4, "MPSRC",     45.84, "SRCN", "CMC", "VDD", "VDD")  # MPSRCN
-    ota.tap(4,   66.68, "VDD")
-    ota.mos(4, "MPSRC",     69.18, "SRCN", "CMC", "VDD", "VDD")  # MPSRCN
-    ota.tap(4,   90.02, "VDD")
-    ota.mos(4, "MPSRC",     92.52, "SRCP", "CMC", "VDD", "VDD")  # MPSRCP
-    ota.tap(4,  113.36, "VDD")
+    ota.mos(4, "MPCAS",     22.50, "OUTP", "VBPC", "SRCP", "VDD")  # MPCASP
+    ota.mos(4, "MPCAS",     35.34, "OUTN", "VBPC", "SRCN", "VDD")  # MPCASN
+    ota.tap(4,   48.18, "VDD")
+    ota.mos(4, "MPCAS",     50.68, "OUTN", "VBPC", "SRCN", "VDD")  # MPCASN
+    ota.mos(4, "MPCAS",     63.52, "OUTP", "VBPC", "SRCP", "VDD")  # MPCASP
+    ota.tap(4,   76.36, "VDD")
+    ota.mos(4, "MPCAS",     78.86, "OUTP", "VBPC", "SRCP", "VDD")  # MPCASP
+    ota.mos(4, "MPCAS",     91.70, "OUTN", "VBPC", "SRCN", "VDD")  # MPCASN
+    ota.tap(4,  104.54, "VDD")
+    ota.mos(4, "MPCAS",    107.04, "OUTN", "VBPC", "SRCN", "VDD")  # MPCASN
+    ota.mos(4, "MPCAS",    119.88, "OUTP", "VBPC", "SRCP", "VDD")  # MPCASP
+    ota.tap(4,  132.72, "VDD")
 
-    ota.well(2, 19.4, 71.02, "VDD")
-    ota.well(2, 73.32, 92.26, "TAIL")
-    ota.well(2, 94.36, 103.08, "LSP")
-    ota.well(2, 104.98, 113.70, "LSN")
-    ota.well(3, 19.4, 134.32, "VDD")
-    ota.well(4, 19.4, 114.96, "VDD")
+    ota.tap(5,   20.00, "VDD")
+    ota.mos(5, "MPSRC",     22.50, "SRCP", "CMC", "VDD", "VDD")  # MPSRCP
+    ota.tap(5,   43.34, "VDD")
+    ota.mos(5, "MPSRC",     45.84, "SRCN", "CMC", "VDD", "VDD")  # MPSRCN
+    ota.tap(5,   66.68, "VDD")
+    ota.mos(5, "MPSRC",     69.18, "SRCN", "CMC", "VDD", "VDD")  # MPSRCN
+    ota.tap(5,   90.02, "VDD")
+    ota.mos(5, "MPSRC",     92.52, "SRCP", "CMC", "VDD", "VDD")  # MPSRCP
+    ota.tap(5,  113.36, "VDD")
+
+    ota.well(2, 19.4, 79.02, "VDD")
+    ota.well(2, 81.32, 90.04, "LSP")
+    ota.well(2, 91.94, 100.66, "LSN")
+    ota.well(3, 19.4, 149.20, "TAIL")
+    ota.well(4, 19.4, 134.32, "VDD")
+    ota.well(5, 19.4, 114.96, "VDD")
 
     top = ota.draw(0.6)
     connect = {net: top + 0.5 + index * 0.8 for index, net in enumerate(OTA_NETS) if net in OTA_PORTS}

@@ -17,18 +17,18 @@ C {lab_pin.sym} 580 0 0 0 {name=l6 lab=IBIAS}
 C {lab_pin.sym} 620 30 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} 620 0 0 1 {name=l8 lab=VDD}
 T {11 units of MPREF: 110 uA tail, 55 uA slew per side} 640 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MPINP l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MPINP l=1u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 980 0 0 0 {name=l10 lab=INP}
 C {lab_pin.sym} 1020 30 0 1 {name=l11 lab=FOLDN}
 C {lab_pin.sym} 1020 0 0 1 {name=l12 lab=TAIL}
-T {20u/0.5u: gm about 530 uS at 55 uA, large area for 1/f} 1040 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MPINN l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {200u/1u: 200 um2 a side keeps its flicker noise near 5 uV in band} 1040 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MPINN l=1u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l13 lab=TAIL}
 C {lab_pin.sym} 1380 0 0 0 {name=l14 lab=INN}
 C {lab_pin.sym} 1420 30 0 1 {name=l15 lab=FOLDP}
 C {lab_pin.sym} 1420 0 0 1 {name=l16 lab=TAIL}
-T {20u/0.5u: gm about 530 uS at 55 uA, large area for 1/f} 1440 -80 0 0 0.2 0.2 {}
+T {200u/1u: 200 um2 a side keeps its flicker noise near 5 uV in band} 1440 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MNSINKP l=2u w=120u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l17 lab=FOLDP}
 C {lab_pin.sym} 1780 0 0 0 {name=l18 lab=VBN}
@@ -53,30 +53,30 @@ C {lab_pin.sym} 580 260 0 0 {name=l30 lab=GCN}
 C {lab_pin.sym} 620 290 0 1 {name=l31 lab=FOLDN}
 C {lab_pin.sym} 620 260 0 1 {name=l32 lab=VSS}
 T {20u/0.5u: fast folding node, gm about 1 mS} 640 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 260 0 0 {name=MNAUXP l=3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 260 0 0 {name=MNAUXP l=4.2u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 230 0 1 {name=l33 lab=GCP}
 C {lab_pin.sym} 980 260 0 0 {name=l34 lab=LSP}
 C {lab_pin.sym} 1020 290 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1020 260 0 1 {name=l36 lab=VSS}
-T {0.5u/3u: booster in strong inversion, its Vgs less the shifter's Vsg sets the folding node} 1040 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 260 0 0 {name=MNAUXN l=3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.7u/4.2u: booster in strong inversion, its Vgs less the shifter's Vsg sets the folding node; long for 1/f} 1040 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 260 0 0 {name=MNAUXN l=4.2u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 230 0 1 {name=l37 lab=GCN}
 C {lab_pin.sym} 1380 260 0 0 {name=l38 lab=LSN}
 C {lab_pin.sym} 1420 290 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1420 260 0 1 {name=l40 lab=VSS}
-T {0.5u/3u: booster in strong inversion, its Vgs less the shifter's Vsg sets the folding node} 1440 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 260 0 0 {name=MPAUXP l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.7u/4.2u: booster in strong inversion, its Vgs less the shifter's Vsg sets the folding node; long for 1/f} 1440 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 260 0 0 {name=MPAUXP l=4u w=4.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 230 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 1780 260 0 0 {name=l42 lab=IBIAS}
 C {lab_pin.sym} 1820 290 0 1 {name=l43 lab=GCP}
 C {lab_pin.sym} 1820 260 0 1 {name=l44 lab=VDD}
-T {1u/1u: 2.5 uA load of the booster} 1840 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 260 0 0 {name=MPAUXN l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4.2u/4u: 2.5 uA load of the booster, large for its 1/f at the cascode gate} 1840 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 260 0 0 {name=MPAUXN l=4u w=4.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 230 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 2180 260 0 0 {name=l46 lab=IBIAS}
 C {lab_pin.sym} 2220 290 0 1 {name=l47 lab=GCN}
 C {lab_pin.sym} 2220 260 0 1 {name=l48 lab=VDD}
-T {1u/1u: 2.5 uA load of the booster} 2240 180 0 0 0.2 0.2 {}
+T {4.2u/4u: 2.5 uA load of the booster, large for its 1/f at the cascode gate} 2240 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 520 0 0 {name=MPCASP l=1u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 490 0 1 {name=l49 lab=SRCP}
 C {lab_pin.sym} 180 520 0 0 {name=l50 lab=VBPC}
@@ -149,18 +149,18 @@ C {lab_pin.sym} 2180 780 0 0 {name=l94 lab=FOLDN}
 C {lab_pin.sym} 2220 810 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 2220 780 0 1 {name=l96 lab=LSN}
 T {20u/0.5u: level shifter in weak inversion, well on its source} 2240 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1040 0 0 {name=MPLBP l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1040 0 0 {name=MPLBP l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1010 0 1 {name=l97 lab=VDD}
 C {lab_pin.sym} 180 1040 0 0 {name=l98 lab=IBIAS}
 C {lab_pin.sym} 220 1070 0 1 {name=l99 lab=LSP}
 C {lab_pin.sym} 220 1040 0 1 {name=l100 lab=VDD}
-T {1u/1u: 2.5 uA into the level shifter} 240 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1040 0 0 {name=MPLBN l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2u/2u: 2.5 uA into the level shifter, large for 1/f} 240 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1040 0 0 {name=MPLBN l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1010 0 1 {name=l101 lab=VDD}
 C {lab_pin.sym} 580 1040 0 0 {name=l102 lab=IBIAS}
 C {lab_pin.sym} 620 1070 0 1 {name=l103 lab=LSN}
 C {lab_pin.sym} 620 1040 0 1 {name=l104 lab=VDD}
-T {1u/1u: 2.5 uA into the level shifter} 640 960 0 0 0.2 0.2 {}
+T {2u/2u: 2.5 uA into the level shifter, large for 1/f} 640 960 0 0 0.2 0.2 {}
 T {PMOS-input folded cascode. The NMOS cascodes are regulated by common-source boosters (MNAUX),
 because an lv NMOS gives a gm*ro of only 20 to 30. A PMOS follower on its own well shifts the folding node
 up into each booster gate, so the folding node sits near 0.2 V at every corner.
