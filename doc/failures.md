@@ -116,13 +116,17 @@ netgen flow, all run through `signoff/integ1.toml`. A run named pf_NAME below is
 Each failure below was met while the real-number model and its block
 simulations (`benches/blocks/`, `harsigma/blocks.py`) were built. A run named
 model-data is `make model-data` on 9a5e483 (`signoff sim signoff/harsigma.toml
-model` at the three corners, with the extracted ota1).
+model` at the three corners, with the extracted ota1), and run c10 is
+`signoff sim signoff/harsigma.toml ota model` on aec8fd6, with the redrawn ota1
+extracted.
 
 | No. | Seen | Cause | Fix |
 |---|---|---|---|
-| 7.1 | The model gives 75.5 dB SNDR at tt, 76.6 dB at ss_cold and 74.7 dB at ff_hot for the -6 dBFS tone (run model-data), against 80 dB, and 85.3 dB at tt with its noise off | ota1's input-referred noise is 40 uV rms from 20 Hz to 20 kHz at tt (44 uV at ff_hot), nearly all flicker noise. The input pair (4 x 5 um / 0.5 um a side, about 10 um2) gives 23 uV a device, the PMOS sources 12 uV and the NMOS sinks 8 uV. An SC integrator without correlated double sampling passes its OTA's low-frequency noise to its input one to one, and the plan's budget assumed 4 uV from an input pair of large area | Open. Listed in `signoff/pending` with its figures |
+| 7.1 | The model gave 75.5 dB SNDR at tt, 76.6 dB at ss_cold and 74.7 dB at ff_hot for the -6 dBFS tone (run model-data), against 80 dB, and 85.3 dB at tt with its noise off | ota1's input-referred noise was 39 uV rms from 20 Hz to 20 kHz at tt (44 uV at ff_hot), nearly all flicker noise. The input pair (20 um / 0.5 um a side, about 10 um2) gave 23 uV a device and the 1 um / 1 um booster loads MPAUXP and MPAUXN 12 uV each, amplified because the folding sinks sit near the edge of saturation. An SC integrator without correlated double sampling passes its OTA's low-frequency noise to its input one to one, and the plan's budget assumed 4 uV from an input pair of large area | The input pair is 200 um / 1 um a side (40 fingers), which doubles its gm in weak inversion and cuts the input-referred share of every other device, and the booster devices and the shifter bias are longer at the same currents (MNAUX 0.7 um / 4.2 um, MPAUX 4.2 um / 4 um, MPLB 2 um / 2 um). On the extracted ota1 (run c10) its noise is 10.4 uV at tt, 9.0 uV at ss_cold and 11.4 uV at ff_hot, the model gives 82.3 dB, 83.6 dB and 82.2 dB, ota1's gain rises to 76.3 dB to 78.5 dB and its phase margin falls to 68.1 deg to 70.7 deg. Candidates tried on the schematic first are listed in 7.7 |
 | 7.2 | The first noise run referred 500 uV rms in band to the Cs1 input, with the 100 Mohm DC paths already noiseless | Below about 160 Hz the DC path, not Cf1, sets the summing node, so the input transfer falls while the OTA's noise gain does not | In the noise cases a 1 GH inductor in series with each DC path opens it above about 1.5 Hz, and the noise is referred to a source in series with the OTA input |
 | 7.3 | DC paths of 10 Gohm for the noise cases moved ota1's gain at zero output from 3165 to 2544 | Gate and switch leakage across 10 Gohm shifts the summing-node common mode, as 1.8 found | The DC paths stay at 100 Mohm for the operating point |
 | 7.4 | ota1's gain at 0.45 V read 2430 with the input driven on one side, against 1474 with the loop's differential probes | At a differential output the OTA turns input common mode into differential output, which a one-sided source excites | The gain runs are driven by the differential probes alone, and the noise source is switched on only for the noise runs |
 | 7.5 | At ss_cold the OTA deck's operating points at 0.40 V to 0.50 V needed gmin stepping, which the deck rejected (run model-data) | Each operating point starts from guesses made for zero output | A completed gmin stepping is accepted after the zero-output point, which gives b and c and must still converge by plain Newton iteration |
 | 7.6 | The model's noise was the same for every seed | In Verilator 5.046 a task that passes an inout argument on to a nested task hands it zero in place of the incoming value | The generator state is an indexed array of the module; a test compares the noise of two seeds |
+| 7.7 | Candidates for 7.1 on the schematic ota1 (tt, ss_cold and ff_hot): the input pair alone at 40 um / 1 um left 27.8 uV; larger bias legs of the wrong finger width took 22 % of the sink current and 41 deg of phase margin; MPSRC at 96 um / 3 um loaded CMC and raised ota1's common-mode residual to 3.3 % (tt) and 5.5 % (ff_hot); larger sinks as well left 58.7 deg of phase margin at ss_cold; the pair alone at 200 um / 1 um left 16.2 uV at tt and 22.1 uV at ff_hot | Below 13 uV the booster loads and the pair must both grow, and the PMOS sources must stay as they are, because their gate load on CMC slows the common-mode loop | The sizing of 7.1 (11.7 uV, 10.0 uV and 14.6 uV on the schematic) |
+| 7.8 | Over the input pair of 7.1 the noise deck read 27 uV on the schematic, of which 24 uV was the shot noise of the pair's gate current (88 pA a device against 19 pA before) | The summing node of the noise case held only capacitance, so the continuous run integrated that current on Cf toward 20 Hz. In the clocked circuit it is a charge of about i T a cycle, about 35 nV referred to the input in band | 10 uF on each summing node of the noise cases shunts every current noise there; the OTA's own voltage noise, referred to the source in series with its input, does not change, and the switches' noise stays in the kT/C term |
