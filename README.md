@@ -252,6 +252,52 @@ bench, while c2 rose by 3.1e-5 against 8.9e-6. At tt, relaxing the pole
 deck's step limit from 1 ns to 2 ns moved c1 by 2.0e-7 and c2 by 6.8e-7,
 within their last printed digit.
 
+### 3.5 Model
+
+The real-number model, `model/harsigma_model.sv`, runs one modulator cycle a
+clock in Verilator (`model/driver.cpp`, built by `harsigma/model.py` without
+-march). Each integrator is v[n+1] = c v[n] + b x[n] with b and c computed
+every cycle from its OTA's gain at the present output, read from a measured
+table, and from its capacitor ratios, plus the local path's k. The DAC levels
+and weights, the comparator, capacitor mismatch, kT/C and OTA noise are as
+listed below. Each state is held within the ends of its OTA table, so a loop
+that runs away still gives a figure.
+
+| Parameter | Block simulation | Deck |
+|---|---|---|
+| OTA gain over output, -0.5 V to 0.5 V, both OTAs | AC gain at 10 Hz at each output level, in the integrating-phase loops of the ota bench | `benches/blocks/ota.sp` |
+| OTA input noise, 20 Hz to 20 kHz | .noise referred to a source in series with the OTA input, bench elements noiseless, summing-node current noise shunted | `benches/blocks/ota.sp` |
+| Cs1/Cf1, Cs2/Cf2, Cd2/Cf2 | the kit's cap_cmim units of both integrators at 1 MHz | `benches/blocks/caps.sp` |
+| k1, k2 | the path bench's charge per volt over Cf | `benches/path.sp` |
+| DAC levels into integ1, weights into integ2 | 13 cycles of the dac with the schematic integ2 and a Cs1 load, the bit alternating, w2 fitted with c2 v2 and b2 v1 known | `benches/blocks/dac.sp` |
+
+Each deck takes its corner's models from `$SIGNOFF_HEADER` and every
+configured cell from `$SIGNOFF_NETLIST`, so ota1 is its extraction, and a
+deck fails on a redefined subcircuit, an ngspice error or an operating point
+that needed stepping at zero output. The noise is white per cycle with the
+in-band power of the estimate: 4kT/Cs1 for the switches of integ1 and the
+OTA's in-band input noise times the oversampling ratio. It is an estimate
+from .noise, because ngspice has no periodic noise analysis. Capacitor
+mismatch is drawn per side from the kit's cap_cmim mismatch model (a
+relative sigma of 1 % over the square root of the unit area in um2, SG13G2
+ngspice capacitor library, cap_cmim), with a fixed seed.
+
+The `model` bench (`harsigma/benches.py model`) runs one set of block
+simulations and 2^18 model cycles with a coherent -6 dBFS tone at 996 Hz,
+and prints sndr_db, thd_dbc and offset_mv with the model's b1, c1, b2, c2,
+DAC weights and noise. `harsigma/spectrum.py` takes SNDR and THD through a
+Hann window over the 20 kHz band. The `modulator` bench runs its transistor
+deck itself and, in the three unseeded corner runs, runs the same block
+simulations and 256 model cycles from the transistor states at cycle 32 with
+the same input and no noise or mismatch, and prints mean_agreement_pct. The
+mismatch samples print their transistor figures alone.
+
+`make model-data` writes each corner's parameters to `data/model/` from the
+model bench (generated, with the commit in each file). `make model` runs the
+model alone from those in a few seconds and writes its spectrum to
+`build/model/`, and `make sweep` writes SNDR against input amplitude and
+against c1 and c2.
+
 ## 4. Verification
 
 Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the
