@@ -157,8 +157,8 @@ def collect(source, target, commit):
         if not found.is_file() or "_sample_" in folder.name:
             continue
         record = json.loads(found.read_text())
-        record["generator"] = (f"make model-data on {commit}: the model bench's block simulations at "
-                               f"{folder.name}, copied by harsigma/sweep.py collect; do not edit")
+        record["generator"] = (f"the model bench's block simulations at {folder.name} on {commit}, copied "
+                               f"from its run folder by harsigma/sweep.py collect (make model-data); do not edit")
         (target / f"{folder.name}.json").write_text(json.dumps(record, indent=1) + "\n")
         written += 1
     if written == 0:
