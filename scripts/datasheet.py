@@ -94,14 +94,15 @@ def pole_plot(records, spec, out):
                 raise measure.MeasureError(f"no c{stage} in the pole bench's log at {corner}")
             fitted.append(found[f"c{stage}"])
         modelled = [records[corner]["figures"][f"c{stage}"] for corner in CORNERS]
-        axes.plot(places, 1 - np.array(fitted), marker=marker, linestyle="-",
-                  label=f"1 - c{stage}, pole bench (extracted integ1)")
-        axes.plot(places, 1 - np.array(modelled), marker=marker, linestyle=":", fillstyle="none",
-                  label=f"1 - c{stage}, model (OTA gain and path k)")
-    axes.axhline(1.5e-3, color="k", linewidth=0.6, linestyle="--")
-    axes.set_yscale("log")
+        axes.plot(places, fitted, marker=marker, linestyle="-",
+                  label=f"c{stage}, pole bench (extracted integ1)")
+        axes.plot(places, modelled, marker=marker, linestyle=":", fillstyle="none",
+                  label=f"c{stage}, model (OTA gain and path k)")
+    axes.axhline(1.0, color="k", linewidth=0.6, linestyle="--")
+    axes.set_ylim(0.99975, 1.00005)
     axes.set_xticks(places, CORNERS)
-    axes.set_ylabel("1 - c")
+    axes.set_ylabel("pole c with the local path")
+    axes.ticklabel_format(axis="y", useOffset=False)
     axes.legend(fontsize=6)
     axes.grid(True, linewidth=0.3)
     save(fig, out / "poles.png")
