@@ -234,8 +234,7 @@ against the design as built, by the run named in its last column.
        and the fit without the local paths moved to ``make fits``
      - the README's CPU table from a fresh clone: 139 CPU-minutes on
        fd49ebd (336 on 93d376d), with the fingers of the extraction joined
-       and the pole and modulator decks shortened; the model bench is not
-       built yet
+       and the pole and modulator decks shortened, before the model bench
    * - 18
      - The whole-modulator transient stopped with "Timestep too small" at
        ss_cold, ff_hot and in the mismatch samples.
@@ -284,8 +283,7 @@ against the design as built, by the run named in its last column.
        measured once the extraction exists
      - the README's CPU table from a fresh clone: 139 CPU-minutes on
        fd49ebd (336 on 93d376d), with the fingers of the extraction joined
-       and the pole and modulator decks shortened; the model bench is not
-       built yet
+       and the pole and modulator decks shortened, before the model bench
    * - 23
      - The settle row of an analog configuration cannot pass while its bench
        holds blocks that have no layout, and xschem's netlists of those
@@ -308,14 +306,16 @@ against the design as built, by the run named in its last column.
      - Breaks the planted-fault requirement
      - The model limits its states at the ends of the measured OTA transfer
        and stops only where a simulator stops or a fit cannot be computed
-     - not built yet; pending with the model bench (fault_dac_swap)
+     - the dac_swap fault, which fails sndr at every corner (26.3 dB to
+       26.4 dB) with every state held and no error, on aec8fd6
    * - 26
      - A command bench can simulate integ1's schematic unnoticed, because
        ngspice keeps the first definition of a subcircuit.
      - Model figures would claim the extraction without it
      - The model decks take configured cells only from the netlist signoff
        supplies, and fail on a redefinition warning
-     - not built yet; pending with the model bench (model)
+     - the model and modulator benches (``harsigma/blocks.py``), and
+       ``tests/test_blocks.py`` for the redefinition check
 
 5. Findings on the plan for the model and the datasheet
 =======================================================

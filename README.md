@@ -9,7 +9,10 @@ leaves each integrator pole c a little below 1. A small positive-feedback
 T-network of MIM units around each integrator moves c back toward 1, and its
 capacitor ratios are solved once from integrator fits on transistors at every
 corner and at the highest-gain condition (-40 C, 1.32 V). The first
-integrator is drawn, and every bench that holds it simulates its extraction.
+integrator is drawn, and every bench that holds it simulates its extraction. A
+real-number model in Verilator, whose parameters come from short block
+simulations at each corner, gives SNDR and THD, and is held against the
+transistor bitstream. The datasheet is `doc/datasheet.md`.
 
 ![Block diagram](doc/block_diagram.png)
 
@@ -18,57 +21,61 @@ The block diagram is drawn by `scripts/block_diagram.py`.
 ## 1. Results
 
 The rows below come from `signoff run signoff/harsigma.toml` and
-`signoff run signoff/integ1.toml` in `.ci/run` on a fresh clone of commit
-fd49ebd with an empty HOME. integ1 and ota1 are simulated from their
-extracted layouts (Magic, capacitance only, parallel fingers joined), every
-other block from its schematic with estimated wire loads. Each cell gives
-the worst value at that corner; "-" means the row is not run there. The
+`signoff run signoff/integ1.toml` on commit aec8fd6. integ1 and ota1 are
+simulated from their extracted layouts (Magic, capacitance only, parallel
+fingers joined), every other block from its schematic with estimated wire
+loads, and the model rows from the real-number model. Each cell gives the
+worst value at that corner; "-" means the row is not run there. The
 mismatch rows run 8 (pole) or 4 (modulator) fixed-seed samples at tt. Rows
 marked pending stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| ota1_dc_gain | >= 60 dB | 70.0 | 70.8 | 69.8 | ota | met |
+| ota1_dc_gain | >= 60 dB | 77.0 | 78.5 | 76.3 | ota | met |
 | ota2_dc_gain | >= 60 dB | 73.7 | 74.0 | 73.3 | ota | met |
-| ota1_phase_margin (lower of PH1 and PH2) | >= 60 deg | 85.2 | 85.6 | 83.7 | ota | met |
+| ota1_phase_margin (lower of PH1 and PH2) | >= 60 deg | 70.1 | 68.1 | 70.7 | ota | met |
 | ota2_phase_margin (lower of PH1 and PH2) | >= 60 deg | 82.8 | 84.0 | 81.2 | ota | met |
-| ota1_cm_overshoot | <= 5 % | 0.010 | 0.20 | 0 | cmfb | met |
-| ota2_cm_overshoot | <= 5 % | 0.046 | 0.048 | 0.004 | cmfb | met |
-| ota1_cm_settling | <= 1 % | 0.40 | 0.20 | 1.09 | cmfb | pending |
-| ota2_cm_settling | <= 1 % | 0.19 | 0.05 | 0.42 | cmfb | met |
-| int1_settling | <= 90 ns | 57.5 | 82.9 | 68.5 | settle | met |
-| int1_pole | 0.9985 to 1 | 0.999845 | 0.999841 | 0.999854 | pole | met |
-| int2_pole | 0.9985 to 1 | 0.999856 | 0.999847 | 0.999848 | pole | met |
-| int1_pole_mismatch | 0.9985 to 1 | 0.999839 to 0.999854 | - | - | pole | met |
-| int2_pole_mismatch | 0.9985 to 1 | 0.999845 to 0.999879 | - | - | pole | met |
+| ota1_cm_overshoot | <= 5 % | 0 | 0.005 | 0 | cmfb | met |
+| ota2_cm_overshoot | <= 5 % | 0.041 | 0.042 | 0.009 | cmfb | met |
+| ota1_cm_settling | <= 1 % | 0.78 | 0.34 | 1.29 | cmfb | pending |
+| ota2_cm_settling | <= 1 % | 0.24 | 0.06 | 0.42 | cmfb | met |
+| int1_settling | <= 90 ns | 67.9 | 79.5 | 57.4 | settle | met |
+| int1_pole | 0.9985 to 1 | 0.999886 | 0.999883 | 0.999884 | pole | met |
+| int2_pole | 0.9985 to 1 | 0.999857 | 0.999846 | 0.999849 | pole | met |
+| int1_pole_mismatch | 0.9985 to 1 | 0.999881 to 0.999890 | - | - | pole | met |
+| int2_pole_mismatch | 0.9985 to 1 | 0.999846 to 0.999879 | - | - | pole | met |
 | function_tt | <= 2 % FS | 0.78 | - | - | modulator | met |
 | dc_mean | <= 2 % FS | 0.78 | 0 | 0.78 | modulator | met |
 | dc_mean_mismatch | <= 2 % FS | 0 to 0.78 | - | - | modulator | met |
-| int1_swing | <= 0.45 V | 0.351 | 0.381 | 0.355 | modulator | met |
-| int2_swing | <= 0.45 V | 0.245 | 0.281 | 0.225 | modulator | met |
-| power | <= 0.6 mW | 0.362 | - | - | modulator | met |
+| int1_swing | <= 0.45 V | 0.350 | 0.341 | 0.355 | modulator | met |
+| int2_swing | <= 0.45 V | 0.242 | 0.233 | 0.231 | modulator | met |
+| power | <= 0.6 mW | 0.361 | - | - | modulator | met |
 | bias_startup | <= 20 us | 0 | 0 | 0 | startup | met |
-| ota1_gain_cold_high (-40 C, 1.32 V) | >= 60 dB | 72.9 | 73.1 | 72.6 | ota | met |
+| ota1_gain_cold_high (-40 C, 1.32 V) | >= 60 dB | 80.0 | 80.5 | 79.6 | ota | met |
 | ota2_gain_cold_high (-40 C, 1.32 V) | >= 60 dB | 76.4 | 76.5 | 76.2 | ota | met |
-| int1_pole_cold_high (-40 C, 1.32 V) | 0.9985 to 1 | 0.999873 | 0.999879 | 0.999865 | pole | met |
-| int2_pole_cold_high (-40 C, 1.32 V) | 0.9985 to 1 | 0.999897 | 0.999898 | 0.999893 | pole | met |
-| sndr, model_agreement | >= 80 dB, <= 1.5 % FS | not built | not built | not built | model | pending |
-| sndr_stretch, thd_stretch | >= 86 dB, <= -90 dBc | not built | not built | not built | model | stretch, gates nothing |
+| int1_pole_cold_high (-40 C, 1.32 V) | 0.9985 to 1 | 0.999902 | 0.999908 | 0.999894 | pole | met |
+| int2_pole_cold_high (-40 C, 1.32 V) | 0.9985 to 1 | 0.999897 | 0.999899 | 0.999892 | pole | met |
+| sndr (model) | >= 80 dB | 82.3 | 83.6 | 82.2 | model | met |
+| model_agreement | <= 1.5 % FS | 0.78 | 0.78 | 0.78 | modulator | met |
+| sndr_stretch (model) | >= 86 dB | 82.3 | 83.6 | 82.2 | model | stretch, missed |
+| thd_stretch (model) | <= -90 dBc | -92.2 | -92.5 | -92.9 | model | stretch, met |
 
-`signoff run signoff/harsigma.toml` ended `SIGNOFF OPEN`: spec had 23 of
-its 26 items passed, and the three open ones (ota1_cm_settling, sndr and
-model_agreement) are listed in `signoff/pending`. The ota1 cascode-bias
-fault was caught by ota1_dc_gain (51.3 dB to 53.2 dB). No `../shared` stood
-beside that clone, so its lock check was not applicable.
-`signoff run signoff/integ1.toml` ended `SIGNOFF PASS`: DRC with zero errors
-in the kit's KLayout deck, LVS matched, int1_settling on the extracted
-integ1 as in the table, and its layout fault caught by LVS.
+`signoff run signoff/harsigma.toml` ended `SIGNOFF OPEN`: spec had 26 of
+its 27 items passed, the open one (ota1_cm_settling) listed in
+`signoff/pending`, once the rows of sndr and the DAC-swap fault, which that
+run found met, were taken out of the list. Both planted faults of that
+configuration were caught: the ota1 cascode bias by ota1_dc_gain (57.8 dB
+at tt, 56.7 dB at ff_hot, 60.3 dB at ss_cold) and the DAC swap by sndr
+(26.3 dB to 26.4 dB, the model's weights into integ2 of -0.141 V and
++0.141 V for the bits +1 and -1). `signoff run signoff/integ1.toml` ended
+`SIGNOFF PASS`: DRC with zero errors in the kit's KLayout deck, LVS matched,
+int1_settling on the extracted integ1, and its layout fault caught by LVS.
 
-ota1_cm_settling misses at ff_hot on the extracted ota1. After four fast
-cycles the common-mode error decays by only 0.83 a cycle, at the rate at
-which the Cs1 switches restore the summing-node common mode, and three
-recorded attempts did not bring it under 1 % (`doc/failures.md` 1.12, 5.10
-and 6.16).
+ota1_cm_settling misses at ff_hot on the extracted ota1 (1.29 %). After four
+fast cycles the common-mode error decays only at the rate at which the Cs1
+switches restore the summing-node common mode, three recorded attempts did
+not bring it under 1 % (`doc/failures.md` 1.12, 5.10 and 6.16), and the
+larger input pair that the noise needs raised it from 1.09 % (7.1).
 
 The pole bench drives both integrators open-loop in four reset segments of
 12 cycles, with inputs and bits fixed in advance, and the fit reads both
@@ -94,13 +101,13 @@ row. ota1 is judged at 0.45 V differential, the int1_swing limit, and ota2 at
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ota1 gain at 0.45 V differential (dB) | 63.5 | 65.8 | 65.5 |
+| ota1 gain at 0.45 V differential (dB) | 70.6 | 73.3 | 71.9 |
 | ota2 gain at 0.30 V differential (dB) | 71.7 | 65.0 | 71.8 |
 | bias current from the bias block (uA) | 10.31 | 11.58 | 9.43 |
 
 With the local paths idle (`signoff sim ... pole --at paths=0` on the
-extracted integ1), c2 is 0.999831 at tt and 0.999854 at tt, -40 C, 1.32 V,
-so local path 2 raises it by 2.6e-5 and 4.3e-5, about four times what the
+extracted integ1, before ota1's input pair grew), c2 was 0.999831 at tt and 0.999854 at tt, -40 C, 1.32 V,
+so local path 2 raised it by 2.6e-5 and 4.3e-5, about four times what the
 path bench predicts (`doc/failures.md` 6.15). The T-networks are still those
 solved from the schematic fits, and are to be solved again from the pole
 runs (row lpcaps_solve).
@@ -115,9 +122,21 @@ layout, runs the measurement tests and signs off every configuration in
     make sim
     make check
 
-`.ci/run` installs what the check needs (make and patch from Debian, and
-numpy, scipy, matplotlib and pytest from PyPI into `build/venv`), runs
-`make check` and prints `signoff/pending`.
+`.ci/run` installs what the check needs (make and patch, and Verilator and
+g++ where the machine lacks them, from Debian, and numpy, scipy, matplotlib
+and pytest from PyPI into `build/venv`), runs `make check` and prints
+`signoff/pending`.
+
+The other targets are listed below. None of them runs in CI.
+
+| Target | Does |
+|---|---|
+| `make model CORNER=ff_hot` | the model alone from `data/model/ff_hot.json`, 2^18 cycles at -6 dBFS, its spectrum into `build/model/` |
+| `make sweep CORNER=ff_hot` | SNDR against input amplitude and against c1 and c2 into `build/model/` |
+| `make model-data` | the model bench at the three corners, its parameters copied into `data/model/` |
+| `make datasheet` | the datasheet's plots in `doc/` from the last signoff run and `data/model/` |
+| `make fits`, `make lpcaps` | pole fits at every corner and the T-network solve (section 3.4) |
+| `make crossings` | every bench once at the four crossings (section 4.3) |
 
 The tools below must be on the machine. The check stops with a message when
 one is missing.
@@ -130,6 +149,7 @@ one is missing.
 | KLayout | the integ1 layout script and its picture |
 | Magic and netgen | extraction and LVS, run by signoff (`make joined` runs `signoff extract`) |
 | IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | devices, models, PCells and xschem symbols |
+| Verilator and g++ | the real-number model |
 | python3 with numpy and scipy | measurements, coefficient solver |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run
@@ -163,7 +183,7 @@ instead, because its extraction carries its own wiring.
 | Block | Source | Contents |
 |---|---|---|
 | clockgen | `xschem/clockgen.sch` | non-overlapping phases with delayed copies for bottom-plate sampling and buffered complements |
-| ota1, ota2 | `xschem/ota1.sch`, `xschem/ota2.sch` | PMOS-input folded cascodes with regulated NMOS cascodes; in ota1 a PMOS follower shifts the folding node into each booster, so the folding node sits near 0.2 V at every corner |
+| ota1, ota2 | `xschem/ota1.sch`, `xschem/ota2.sch` | PMOS-input folded cascodes with regulated NMOS cascodes; in ota1 a PMOS follower shifts the folding node into each booster, so the folding node sits near 0.2 V at every corner, and a 200 um / 1 um input pair keeps its flicker noise near 10 uV in band |
 | cmfb1, cmfb2 | `xschem/cmfb1.sch`, `xschem/cmfb2.sch` | switched-capacitor common-mode feedback |
 | tgate, nswitch, pswitch | `xschem/` | switches by voltage range (below 0.4 V NMOS, above 0.8 V PMOS, between them a 0.5 um gate pair) |
 | localpath | `xschem/localpath.sch` | switches of the leakage-compensating T-network, its input plate on the delayed phases |
@@ -318,9 +338,10 @@ of the project, and each must turn a passing item into a failing one.
 |---|---|---|
 | ota1_cascode_bias | MPBPC of ota1 at L = 0.2 um, in the schematic and in the layout script | ota1_dc_gain (51.3 dB to 53.2 dB on the extracted ota1, each run at a true operating point) |
 | integ1_cf1_open_strap | the top-plate strap of one Cf1 unit left out of the layout | LVS of integ1 |
+| dac_swap | the drains of the Cd2 plate switches labelled the other way round inside the dac | sndr (26.3 dB to 26.4 dB, the model's DAC weight into integ2 reversed) |
 
-The fault that swaps DACP and DACN between the dac and integ2 comes with the
-model bench, whose SNDR it must fail, and is listed in `signoff/pending`.
+Since ota1's input pair grew, its fault leaves the gain at ss_cold at
+60.3 dB, within the limit, so it is caught at tt and ff_hot only.
 
 ### 4.2 Run time
 
@@ -360,8 +381,10 @@ this figure.
 
 Each block's shortest bench was run once outside CI (`make crossings`,
 configuration `signoff/extra/crossings.toml`) at four crossings of the
-locked corners, on the same circuits as section 1 except where a row says
-otherwise.
+locked corners. Apart from the ota rows of the second table, those runs
+were made before ota1's input pair grew (`doc/failures.md` 7.1), and the
+cmfb, settle and modulator benches have not been run at the crossings on
+the present ota1.
 
 | Crossing | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -399,12 +422,22 @@ stimulus and the fit read at the end of PH1.
 | modulator: power (mW) | 0.393 | 0.327 | 0.437 | 0.323 |
 
 clockgen ran at every crossing with its phase edges in order, and every
-modulator run converted the whole 256 counted cycles. One miss stands. ota1
-falls to 55.0 dB at 0.45 V differential at ff_hot_low, while it holds
-60.6 dB at 0.36 V, and the largest int1 swing there is 0.349 V
-(`doc/failures.md` 1.11). It is listed as crossing_ota1_swing in
-`signoff/pending`. The settling of int1 at ff_hot_wcs, 86.9 ns against the
-90 ns limit, has the least margin of the crossings.
+modulator run converted the whole 256 counted cycles. ota1 then fell to
+55.0 dB at 0.45 V differential at ff_hot_low (`doc/failures.md` 1.11). The
+settling of int1 at ff_hot_wcs, 86.9 ns against the 90 ns limit, had the
+least margin of the crossings.
+
+The ota bench was run again at the four crossings on commit aec8fd6, with
+the present ota1 extracted (`signoff sim signoff/extra/crossings.toml ota`,
+run cross_ota). ota1 now holds 60 dB at 0.45 V differential at every
+crossing, so that row no longer stands in `signoff/pending`.
+
+| Crossing | ota1 gain (dB) | ota1 gain at 0.45 V (dB) | ota1 phase margin (deg) |
+|---|---|---|---|
+| ss_cold_low | 78.0 | 71.5 | 67.9 |
+| ff_hot_low | 74.1 | 62.5 | 71.2 |
+| ss_cold_bcs | 77.5 | 69.1 | 67.7 |
+| ff_hot_wcs | 76.7 | 73.8 | 72.0 |
 
 Design failures met on the way are kept in `doc/failures.md`, and the design
 review with the cases it found in `doc/design_review.rst`.
