@@ -21,7 +21,8 @@ The block diagram is drawn by `scripts/block_diagram.py`.
 ## 1. Results
 
 The rows below come from `signoff run signoff/harsigma.toml` and
-`signoff run signoff/integ1.toml` on commit aec8fd6. integ1 and ota1 are
+`signoff run signoff/integ1.toml` on commit aec8fd6, and were the same in the
+fresh-clone run of section 4.2. integ1 and ota1 are
 simulated from their extracted layouts (Magic, capacitance only, parallel
 fingers joined), every other block from its schematic with estimated wire
 loads, and the model rows from the real-number model. Each cell gives the
@@ -347,24 +348,35 @@ Since ota1's input pair grew, its fault leaves the gain at ss_cold at
 
 Each bench's run time below was read from its run folders (deck written to
 log closed) in the `signoff run` of `.ci/run` on a fresh clone of commit
-fd49ebd with an empty HOME, with eight runs sharing the eight cores of the
-CI host and no other work. The whole of `.ci/run` took 20 minutes and
-139 CPU-minutes (user time of `time bash .ci/run`, 336 on 93d376d), within
-the 150 CPU-minutes that a 2-core host allows. That run ended `SIGNOFF OPEN`
-for harsigma.toml (23 of 26 spec items, the three open ones listed in
-`signoff/pending`, faults passed) and `SIGNOFF PASS` for integ1.toml. A
-second fresh-clone run, on 83b0cae with the same circuits and decks, ended
-the same way in 17 minutes and 115 CPU-minutes.
+60274b2 with an empty HOME, with eight runs sharing the eight cores of the
+CI host and no other work. The whole of `.ci/run` took 23 minutes and
+156 CPU-minutes (user time of `time bash .ci/run`), 6 over the 150
+CPU-minutes that a 2-core host allows, so the figure stands as row
+ci_cpu_time in `signoff/pending`. Two fresh-clone runs of the circuit before
+the model bench took 139 (fd49ebd) and 115 (83b0cae) CPU-minutes. That run
+ended `SIGNOFF OPEN` for harsigma.toml (25 of 26 spec items, the open one
+listed in `signoff/pending`, both faults caught) and `SIGNOFF PASS` for
+integ1.toml, with 168 tests passed.
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| ota (harsigma.toml) | 6 | 4 | 19 |
-| cmfb | 3 | 222 | 638 |
-| settle (harsigma.toml) | 3 | 97 | 242 |
-| settle (integ1.toml) | 3 | 69 | 206 |
-| pole | 14 | 188 | 2135 |
-| startup | 3 | 5 | 14 |
-| modulator | 7 | 759 | 5032 |
+| ota (harsigma.toml) | 6 | 6 | 32 |
+| cmfb | 3 | 214 | 629 |
+| settle (harsigma.toml) | 3 | 99 | 284 |
+| settle (integ1.toml) | 3 | 80 | 229 |
+| pole | 14 | 158 | 2015 |
+| startup | 3 | 7 | 16 |
+| modulator, with the agreement in its three unseeded runs | 7 | 858 | 5572 |
+| model | 3 | 114 | 250 |
+| dac_swap fault (the model bench at three corners on a copy) | 3 | about 100 | 119 s wall |
+
+The model bench, its fault and the agreement add about 13 CPU-minutes: one
+set of block simulations takes 53 s to 85 s (its longest deck, the path
+bench, about 27 s at tt and the DAC deck about 20 s), and each run folder
+builds the Verilator model once (about 14 CPU-seconds; -O0 would save 4 of
+them and cost a second of model run). The rest of the growth came with the
+larger ota1 and from run-to-run spread, which reached 24 CPU-minutes
+between the two earlier runs of the same circuit.
 
 The path, clockgen, comparator and dac benches feed no row, so `signoff run`
 skips them; they are run with `signoff sim` while designing. Three changes
@@ -374,8 +386,7 @@ and integ1 with their parallel fingers joined (section 3.3,
 the tolerances moves c2 by 3.2e-7 (5.14), and drives the local-path phases
 from its own sources (5.16). The modulator deck keeps its finest
 breakpoints only where the comparator resolves and takes a 5 ns step limit
-(5.15). The model bench and its fault are not built yet and will add to
-this figure.
+(5.15).
 
 ### 4.3 Crossings
 
