@@ -319,6 +319,21 @@ model alone from those in a few seconds and writes its spectrum to
 `build/model/`, and `make sweep` writes SNDR against input amplitude and
 against c1 and c2.
 
+The sweeps below were made by `make sweep CORNER=ff_hot` on f8399ae, from
+the model parameters of ff_hot (the worst corner) in `data/model/`, with the
+model's noise on. SNDR against input amplitude is given below.
+
+| Input (dBFS) | -100 | -80 | -60 | -40 | -20 | -10 | -6 | -5 | 0 |
+|---|---|---|---|---|---|---|---|---|---|
+| SNDR (dB) | -10.8 | 9.1 | 27.1 | 48.7 | 68.8 | 78.6 | 82.2 | 82.2 | 51.2 |
+
+The peak SNDR is 82.2 dB at -5 dBFS, and at 0 dBFS the loop overloads. With
+k1 or k2 moved so that c1 or c2 at zero output runs from 0.998 to 1.0005,
+the SNDR at -6 dBFS stays between 81.7 dB and 82.1 dB (c1) and between
+81.5 dB and 82.2 dB (c2), so the loop does not depend on the last 1e-4 of
+either pole. `make model CORNER=ff_hot` gives 82.2 dB SNDR and -92.9 dBc THD
+in about 2 s.
+
 ## 4. Verification
 
 Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the
