@@ -323,9 +323,9 @@ The sweeps below were made by `make sweep CORNER=ff_hot` on f8399ae, from
 the model parameters of ff_hot (the worst corner) in `data/model/`, with the
 model's noise on. SNDR against input amplitude is given below.
 
-| Input (dBFS) | -100 | -80 | -60 | -40 | -20 | -10 | -6 | -5 | 0 |
-|---|---|---|---|---|---|---|---|---|---|
-| SNDR (dB) | -10.8 | 9.1 | 27.1 | 48.7 | 68.8 | 78.6 | 82.2 | 82.2 | 51.2 |
+| Input (dBFS) | -100 | -80 | -60 | -40 | -20 | -10 | -5 | 0 |
+|---|---|---|---|---|---|---|---|---|
+| SNDR (dB) | -10.8 | 9.1 | 27.1 | 48.7 | 68.8 | 78.6 | 82.2 | 51.2 |
 
 The peak SNDR is 82.2 dB at -5 dBFS, and at 0 dBFS the loop overloads. With
 k1 or k2 moved so that c1 or c2 at zero output runs from 0.998 to 1.0005,
