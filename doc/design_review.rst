@@ -233,8 +233,8 @@ against the design as built, by the run named in its last column.
        target for each kind of run, and the halved-tolerance pole acceptance
        and the fit without the local paths moved to ``make fits``
      - the README's CPU table from a fresh clone: 139 CPU-minutes on
-       fd49ebd (336 on 93d376d), with the fingers of the extraction joined
-       and the pole and modulator decks shortened, before the model bench
+       fd49ebd (336 on 93d376d) before the model bench, 156 on 60274b2 with
+       it, 6 over the budget and listed as ci_cpu_time
    * - 18
      - The whole-modulator transient stopped with "Timestep too small" at
        ss_cold, ff_hot and in the mismatch samples.
@@ -282,8 +282,8 @@ against the design as built, by the run named in its last column.
        fitting only the pole half with the local paths, and the slowdown
        measured once the extraction exists
      - the README's CPU table from a fresh clone: 139 CPU-minutes on
-       fd49ebd (336 on 93d376d), with the fingers of the extraction joined
-       and the pole and modulator decks shortened, before the model bench
+       fd49ebd (336 on 93d376d) before the model bench, 156 on 60274b2 with
+       it, 6 over the budget and listed as ci_cpu_time
    * - 23
      - The settle row of an analog configuration cannot pass while its bench
        holds blocks that have no layout, and xschem's netlists of those

@@ -110,11 +110,7 @@ BENCHES = {"model": model_bench, "modulator": modulator_bench}
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"Error: benches takes one bench name of {', '.join(BENCHES)}")
-        return 1
-    return report.run(argv[0], BENCHES[argv[0]])
+    return report.dispatch("benches", BENCHES, sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

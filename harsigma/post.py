@@ -237,11 +237,7 @@ BENCHES = {"modulator": modulator, "path": path, "pole": pole, "settle": settle}
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"Error: post takes one bench name of {', '.join(BENCHES)}")
-        return 1
-    return report.run(argv[0], BENCHES[argv[0]])
+    return report.dispatch("post", BENCHES, sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

@@ -46,3 +46,12 @@ def run(bench, compute, digits=9):
     print("\n".join(lines))
     sys.stdout.flush()
     return 0
+
+
+def dispatch(program, benches, argv):
+    """Runs the bench that the one argument names, from a {name: compute}
+    table, and returns the exit status."""
+    if len(argv) != 1 or argv[0] not in benches:
+        print(f"Error: {program} takes one bench name of {', '.join(benches)}")
+        return 1
+    return run(argv[0], benches[argv[0]])

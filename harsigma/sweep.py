@@ -154,8 +154,11 @@ def collect(source, target, commit):
     written = 0
     for folder in sorted(Path(source).iterdir()):
         found = folder / "model_parameters.json"
-        if not found.is_file() or "_sample_" in folder.name:
+        if not folder.is_dir() or "_sample_" in folder.name:
             continue
+        # A corner whose bench failed would leave its older file standing.
+        if not found.is_file():
+            raise MeasureError(f"{folder} holds no model_parameters.json, so its bench failed")
         record = json.loads(found.read_text())
         record["generator"] = (f"the model bench's block simulations at {folder.name} on {commit}, copied "
                                f"from its run folder by harsigma/sweep.py collect (make model-data); do not edit")

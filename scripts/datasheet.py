@@ -18,6 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from harsigma import fits, measure, model, post, spectrum, sweep  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
+PLOTS = ("spectrum.png", "sndr_amplitude.png", "poles.png", "settle.png")
 SIZE = (5.0, 3.0)
 DPI = 90
 
@@ -141,6 +142,10 @@ def main(argv=None):
     out, work = Path(args.out), Path(args.work)
     out.mkdir(parents=True, exist_ok=True)
     work.mkdir(parents=True, exist_ok=True)
+
+    # A failed step must not leave an older plot standing.
+    for name in PLOTS:
+        (out / name).unlink(missing_ok=True)
     try:
         records = corner_records(args.model)
         worst, result = spectrum_plot(records, work, out)

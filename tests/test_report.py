@@ -42,3 +42,13 @@ def test_a_measurement_error_fails(tmp_path, monkeypatch, capsys):
 
     assert report.run("bench", broken) == 1
     assert "no waveform" in capsys.readouterr().out
+
+
+def test_dispatch_runs_the_named_bench_and_refuses_others(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    benches = {"one": lambda folder: {"a": 1.0}, "two": lambda folder: {"b": 2.0}}
+    assert report.dispatch("post", benches, ["two"]) == 0
+    assert capsys.readouterr().out.startswith("b = 2")
+    assert report.dispatch("post", benches, ["three"]) == 1
+    assert report.dispatch("post", benches, []) == 1
+    assert "Error:" in capsys.readouterr().out

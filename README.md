@@ -208,8 +208,8 @@ picture below is drawn by `layout/plot.py`.
 
 ![integ1 layout](doc/integ1_layout.png)
 
-Magic writes every finger of a drawn transistor as its own device (242 in
-integ1 and 184 in ota1). `make joined` extracts both cells through
+Magic writes every finger of a drawn transistor as its own device (314 in
+integ1 and 256 in ota1 since the input pair grew to 40 fingers a side). `make joined` extracts both cells through
 `signoff/extra/extract.toml` and joins the fingers that share their four
 nets, model, w and l into one kit device with m equal to their count and
 the junction areas and perimeters averaged per finger
@@ -221,13 +221,13 @@ the `extracted` of both cells in `signoff/harsigma.toml` and
 the schematic and with the capacitance of its own extraction, and LVS still
 runs on the layout.
 
-The drawn cells have the sizes below, from signoff's LVS report
-(integ1) and the bounding box of the ota1 cell.
+The drawn cells have the sizes below, the bounding boxes of the cells that
+`make layout` wrote on aec8fd6.
 
 | Cell | Width x height | Area |
 |---|---|---|
-| integ1 | 321.0 um x 585.7 um | 187,998 um2 |
-| ota1 | 140.8 um x 88.7 um | 12,485 um2 |
+| integ1 | 321.0 um x 593.8 um | 190,581 um2 |
+| ota1 | 149.4 um x 96.7 um | 14,447 um2 |
 
 About half of the integ1 box is empty, so the cell can still be compacted.
 The lpcaps1 units are drawn 1.145 um square, 5 nm larger than the schematic,

@@ -154,7 +154,7 @@ modulator after an overload.
 
 integ1, the first integrator with ota1, cmfb1, its switches, Cs1, Cf1 and the
 local-path T-networks, is drawn by `layout/integ1.py` and measures
-321.0 um x 593.8 um. Cs1 and Cf1 of both sides are 24 unit MIMs in a
+321.0 um x 593.8 um (`make layout` on aec8fd6). Cs1 and Cf1 of both sides are 24 unit MIMs in a
 common-centroid core inside a ring of dummies. ota1's input pair lies in a
 row of its own in common centroid, with a well tie between its pieces. DRC
 in the kit's KLayout deck passes with no error and LVS matches.
