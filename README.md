@@ -176,7 +176,11 @@ The top level is the SPICE subcircuit `harsigma` in `spice/harsigma.spice`.
 ### 3.2 Blocks
 
 Leaf cells are xschem schematics in `xschem/`, with the reason for each size
-beside the device. The integrators and the top level are SPICE subcircuits in
+beside the device. ota1 is drawn as a circuit with wires, and
+`tests/test_ota1_netlist.py` holds its netlist to the golden one in
+`tests/cases/ota1_netlist.spice` (made by the Makefile's xschem command).
+The other eleven leaves are still grids of devices joined by net labels,
+listed as leaf_drawings in `signoff/pending`. The integrators and the top level are SPICE subcircuits in
 `spice/`. Estimated wire loads of the integrators sit in `spice/wires.spice`;
 the drawn integ1 takes the empty `integ1_wires` of `layout/no_wires.spice`
 instead, because its extraction carries its own wiring.
