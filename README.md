@@ -367,27 +367,27 @@ Since ota1's input pair grew, its fault leaves the gain at ss_cold at
 
 Each bench's run time below was read from its run folders (deck written to
 log closed) in the `signoff run` of `.ci/run` on a fresh clone of commit
-60274b2 with an empty HOME, with eight runs sharing the eight cores of the
+44e83c3 with an empty HOME, with eight runs sharing the eight cores of the
 CI host and no other work. The whole of `.ci/run` took 23 minutes and
-156 CPU-minutes (user time of `time bash .ci/run`), 6 over the 150
+157 CPU-minutes (user time of `time bash .ci/run`; 156 on 60274b2), 7 over the 150
 CPU-minutes that a 2-core host allows, so the figure stands as row
 ci_cpu_time in `signoff/pending`. Two fresh-clone runs of the circuit before
 the model bench took 139 (fd49ebd) and 115 (83b0cae) CPU-minutes. That run
 ended `SIGNOFF OPEN` for harsigma.toml (25 of 26 spec items, the open one
 listed in `signoff/pending`, both faults caught) and `SIGNOFF PASS` for
-integ1.toml, with 168 tests passed.
+integ1.toml, with 171 tests passed.
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| ota (harsigma.toml) | 6 | 6 | 32 |
-| cmfb | 3 | 214 | 629 |
-| settle (harsigma.toml) | 3 | 99 | 284 |
+| ota (harsigma.toml) | 6 | 4 | 22 |
+| cmfb | 3 | 235 | 667 |
+| settle (harsigma.toml) | 3 | 91 | 262 |
 | settle (integ1.toml) | 3 | 80 | 229 |
-| pole | 14 | 158 | 2015 |
-| startup | 3 | 7 | 16 |
-| modulator, with the agreement in its three unseeded runs | 7 | 858 | 5572 |
-| model | 3 | 114 | 250 |
-| dac_swap fault (the model bench at three corners on a copy) | 3 | about 100 | 119 s wall |
+| pole | 14 | 159 | 2064 |
+| startup | 3 | 7 | 15 |
+| modulator, with the agreement in its three unseeded runs | 7 | 899 | 5615 |
+| model | 3 | 117 | 245 |
+| dac_swap and ota1 faults (their benches at three corners on a copy) | 6 | | 104 s wall |
 
 The model bench, its fault and the agreement add about 13 CPU-minutes: one
 set of block simulations takes 53 s to 85 s (its longest deck, the path
