@@ -382,7 +382,7 @@ integ1.toml, with 171 tests passed.
 | ota (harsigma.toml) | 6 | 4 | 22 |
 | cmfb | 3 | 235 | 667 |
 | settle (harsigma.toml) | 3 | 91 | 262 |
-| settle (integ1.toml) | 3 | 80 | 229 |
+| settle (integ1.toml) | 3 | 86 | 253 |
 | pole | 14 | 159 | 2064 |
 | startup | 3 | 7 | 15 |
 | modulator, with the agreement in its three unseeded runs | 7 | 899 | 5615 |
