@@ -10,11 +10,11 @@ proc export_svg {sheet out} {
     lassign [xschem get bbox_selected] x1 y1 x2 y2
     xschem unselect_all
     set file [open $sheet r]
-    foreach line [split [read $file] \n] {
-        # T {text} x y rotation flip xscale yscale {attributes}
-        if {![regexp {^T \{(.*)\} (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)} $line -> text x y rot flip sx sy]} {
-            continue
-        }
+    set content [read $file]
+    close $file
+    # T {text} x y rotation flip xscale yscale {attributes}, the text may span lines
+    foreach {-> text x y rot flip sx sy} [regexp -all -inline -- \
+            {(?:^|\n)T \{([^\}]*)\} (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)} $content] {
         set rows [split $text \n]
         set wide 0
         foreach row $rows { set wide [expr {max($wide, [string length $row])}] }
@@ -27,7 +27,6 @@ proc export_svg {sheet out} {
         set y1 [expr {min($y1, $y)}]
         set y2 [expr {max($y2, $y + $h)}]
     }
-    close $file
     set m 40
     set x1 [expr {$x1 - $m}]; set y1 [expr {$y1 - $m}]
     set x2 [expr {$x2 + $m}]; set y2 [expr {$y2 + $m}]
