@@ -37,6 +37,9 @@ ccmo    vcmo      0  5p
 
 vref    ref_src   0  pwl(0 0 {ramp} 0.6)
 
+* bias block for both OTA currents, its VCMX, VCMO and reset outputs unused
+xbias   ibias1 ibias2 vcmx_bias vcmo_bias vdd bias_rst bias_rstn vdd 0 bias
+
 * integrator reset, released in PH1 after 4 cycles
 vrst    rst_src   0  pwl(0 0 {ramp} {vdd} {first + 4 * period + 20n} {vdd} {first + 4 * period + 21n} 0)
 rrst    rst_src   rst 1k
@@ -47,7 +50,6 @@ rrst    rst_src   rst 1k
 
 xota1   s1p s1n o1p o1n cmc1 vbcm1 ibias1 vdd 0 ota1
 xcmfb1  o1p o1n cmc1 vcmo vbcm1 ph1 ph1b ph2 ph2b vdd 0 cmfb1
-bref1   ibias1 0 i = 10u * tanh(v(ibias1) / 50m)
 
 cf1p    o1p s1n 10p
 cf1n    o1n s1p 10p
@@ -88,7 +90,6 @@ cw1on   o1n 0 20f
 
 xota2   s2p s2n o2p o2n cmc2 vbcm2 ibias2 vdd 0 ota2
 xcmfb2  o2p o2n cmc2 vcmo vbcm2 ph1 ph1b ph2 ph2b vdd 0 cmfb2
-bref2   ibias2 0 i = 10u * tanh(v(ibias2) / 50m)
 
 cf2p    o2p s2n 500f
 cf2n    o2n s2p 500f

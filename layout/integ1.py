@@ -62,8 +62,8 @@ MIM_SIDES = {
     "LPCA":   1.145,       # lpcaps1 XCA, 1.14 in the schematic
     "LPCB":   1.145,       # lpcaps1 XCB, 1.14 in the schematic
     "LPCS":   1.975,       # lpcaps1 XCS
-    "CMCC":  11.55,        # cmfb1 XCCP, XCCN
-    "CMCS":  14.14,        # cmfb1 XCSP, XCSN
+    "CMCC":  20.00,        # cmfb1 XCCP, XCCN
+    "CMCS":  24.49,        # cmfb1 XCSP, XCSN
 }
 
 # ----------------------------------------------------------------------------
@@ -663,9 +663,9 @@ def draw_localpath(canvas, bottom, side):
 
 SMALL_MIMS = [             # cmfb1, name, x, side, top plate, bottom plate
     ("CMCC_P",   0.0,   "CMCC", "OUTP",      "CMC"),
-    ("CMCS_P",  15.75,  "CMCS", "CMTOPP",    "CMBOTP"),
-    ("CMCC_N",  34.09,  "CMCC", "OUTN",      "CMC"),
-    ("CMCS_N",  49.84,  "CMCS", "CMTOPN",    "CMBOTN"),
+    ("CMCS_P",  24.20,  "CMCS", "CMTOPP",    "CMBOTP"),
+    ("CMCC_N",  52.89,  "CMCC", "OUTN",      "CMC"),
+    ("CMCS_N",  77.09,  "CMCS", "CMTOPN",    "CMBOTN"),
 ]
 # Spines, nearest the array first, with the summing nodes apart
 MIM_NETS = ["SP", "TOPP", "BOTP", "OUTP", "VSS", "OUTN", "BOTN", "TOPN", "SN", "CMC",

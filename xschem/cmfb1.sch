@@ -5,46 +5,46 @@ V {}
 S {}
 E {}
 T {cmfb1.sch  switched-capacitor CMFB of ota1} -1150 -470 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} -140 -130 0 0 {name=CCP model=cap_cmim w=11.55u l=11.55u m=1 spiceprefix=X}
-T {CCP  200 fF: couples the output common mode onto the large CMC gate} -1000 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -420 -30 0 0 {name=CSP model=cap_cmim w=14.14u l=14.14u m=1 spiceprefix=X}
-T {CSP  300 fF, 1.5 CC: keeps the 10-cycle residual below 1 % at ff, 85 C} -1000 318 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -140 -130 0 0 {name=CCP model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+T {CCP  600 fF: large against the gate load of MPSRCP and MPSRCN on CMC} -1000 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -420 -30 0 0 {name=CSP model=cap_cmim w=24.49u l=24.49u m=1 spiceprefix=X}
+T {CSP  900 fF, 1.5 CC: the 10-cycle residual stays below 0.3 %} -1000 318 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -535 -200 0 0 {name=MNP1T l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNP1T  2u/0.5u: mid-rail, 200 fF settles in a few ns} -1000 336 0 0 0.2 0.2 {}
+T {MNP1T  2u/0.5u: mid-rail, 900 fF settles well within a phase} -1000 336 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -305 -200 0 1 {name=MPP1T l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPP1T  2u/0.5u: mid-rail, 200 fF settles in a few ns} -1000 354 0 0 0.2 0.2 {}
+T {MPP1T  2u/0.5u: mid-rail, 900 fF settles well within a phase} -1000 354 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -535 140 2 1 {name=MNP1B l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNP1B  2u/0.5u: mid-rail, 200 fF settles in a few ns} -1000 372 0 0 0.2 0.2 {}
+T {MNP1B  2u/0.5u: mid-rail, 900 fF settles well within a phase} -1000 372 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -305 140 2 0 {name=MPP1B l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPP1B  2u/0.5u: mid-rail, 200 fF settles in a few ns} -1000 390 0 0 0.2 0.2 {}
+T {MPP1B  2u/0.5u: mid-rail, 900 fF settles well within a phase} -1000 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -965 -200 0 0 {name=MNP2T l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNP2T  2u/0.5u: mid-rail, 200 fF settles in a few ns} -1000 408 0 0 0.2 0.2 {}
+T {MNP2T  2u/0.5u: mid-rail, 900 fF settles well within a phase} -1000 408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -735 -200 0 1 {name=MPP2T l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPP2T  2u/0.5u: mid-rail, 200 fF settles in a few ns} -1000 426 0 0 0.2 0.2 {}
+T {MPP2T  2u/0.5u: mid-rail, 900 fF settles well within a phase} -1000 426 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -965 140 2 1 {name=MNP2B l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNP2B  2u/0.5u: mid-rail, 200 fF settles in a few ns} -1000 444 0 0 0.2 0.2 {}
+T {MNP2B  2u/0.5u: mid-rail, 900 fF settles well within a phase} -1000 444 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -735 140 2 0 {name=MPP2B l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPP2B  2u/0.5u: mid-rail, 200 fF settles in a few ns} -1000 462 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 140 -130 0 1 {name=CCN model=cap_cmim w=11.55u l=11.55u m=1 spiceprefix=X}
-T {CCN  200 fF: couples the output common mode onto the large CMC gate} 100 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 -30 0 1 {name=CSN model=cap_cmim w=14.14u l=14.14u m=1 spiceprefix=X}
-T {CSN  300 fF, 1.5 CC: keeps the 10-cycle residual below 1 % at ff, 85 C} 100 318 0 0 0.2 0.2 {}
+T {MPP2B  2u/0.5u: mid-rail, 900 fF settles well within a phase} -1000 462 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 140 -130 0 1 {name=CCN model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+T {CCN  600 fF: large against the gate load of MPSRCP and MPSRCN on CMC} 100 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 -30 0 1 {name=CSN model=cap_cmim w=24.49u l=24.49u m=1 spiceprefix=X}
+T {CSN  900 fF, 1.5 CC: the 10-cycle residual stays below 0.3 %} 100 318 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 535 -200 0 1 {name=MNN1T l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNN1T  2u/0.5u: mid-rail, 200 fF settles in a few ns} 100 336 0 0 0.2 0.2 {}
+T {MNN1T  2u/0.5u: mid-rail, 900 fF settles well within a phase} 100 336 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 305 -200 0 0 {name=MPN1T l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPN1T  2u/0.5u: mid-rail, 200 fF settles in a few ns} 100 354 0 0 0.2 0.2 {}
+T {MPN1T  2u/0.5u: mid-rail, 900 fF settles well within a phase} 100 354 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 535 140 2 0 {name=MNN1B l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNN1B  2u/0.5u: mid-rail, 200 fF settles in a few ns} 100 372 0 0 0.2 0.2 {}
+T {MNN1B  2u/0.5u: mid-rail, 900 fF settles well within a phase} 100 372 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 305 140 2 1 {name=MPN1B l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPN1B  2u/0.5u: mid-rail, 200 fF settles in a few ns} 100 390 0 0 0.2 0.2 {}
+T {MPN1B  2u/0.5u: mid-rail, 900 fF settles well within a phase} 100 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 965 -200 0 1 {name=MNN2T l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNN2T  2u/0.5u: mid-rail, 200 fF settles in a few ns} 100 408 0 0 0.2 0.2 {}
+T {MNN2T  2u/0.5u: mid-rail, 900 fF settles well within a phase} 100 408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 735 -200 0 0 {name=MPN2T l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPN2T  2u/0.5u: mid-rail, 200 fF settles in a few ns} 100 426 0 0 0.2 0.2 {}
+T {MPN2T  2u/0.5u: mid-rail, 900 fF settles well within a phase} 100 426 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 965 140 2 0 {name=MNN2B l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNN2B  2u/0.5u: mid-rail, 200 fF settles in a few ns} 100 444 0 0 0.2 0.2 {}
+T {MNN2B  2u/0.5u: mid-rail, 900 fF settles well within a phase} 100 444 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 735 140 2 1 {name=MPN2B l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPN2B  2u/0.5u: mid-rail, 200 fF settles in a few ns} 100 462 0 0 0.2 0.2 {}
+T {MPN2B  2u/0.5u: mid-rail, 900 fF settles well within a phase} 100 462 0 0 0.2 0.2 {}
 N -515 -260 -515 -230 {lab=OUTP}
 N -515 -260 -420 -260 {lab=OUTP}
 N -420 -260 -325 -260 {lab=OUTP}
