@@ -390,3 +390,70 @@ no transistor run of the modulator.
        why, and gives the gap, its likely cause and its effect on SNDR in
        one sentence
      - doc/datasheet.md, section 5
+
+6. Findings on the plan for the schematics and the common-mode residual
+=======================================================================
+
+The plan to draw every leaf as a circuit, to mend ota1's common-mode
+residual and to hold ota1's gain over its swing at the crossings was read
+against the specification and the circuit by one reviewer who had no part
+in it. Each finding was shown with short schematic decks of ota1 and cmfb1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - With MPTAIL replaced by an ideal 110 uA source, ota1's common-mode
+       residual rose from 0.33 % to 0.94 % (tt), 0.24 % to 0.68 % (ss_cold)
+       and 0.98 % to 1.20 % (ff_hot). At ss, -40 C, 1.14 V the tail has
+       0.20 V to 0.25 V, and a cascoded tail would give up 10 % to 21 % of
+       its current and slow int1 settling at ss_cold.
+     - A cascoded tail would miss ota1_cm_settling and cost settling
+     - The tail stays as it is. cmfb1's CC is raised to 600 fF and CS to
+       900 fF against the gate load on CMC (``doc/failures.md`` 8.1), and
+       the cmfb bench biases both OTAs from the bias block
+     - The cmfb and settle benches at every corner in CI, and run
+       crossings13 at the four crossings (README section 4.3)
+   * - 33
+     - The ota bench's .nodeset lines name nine internal nets of each OTA
+       and eighteen of the bias block. Unlabelled in a redraw, they become
+       net1, net2 and so on, ngspice 45 drops each guess with a warning
+       only, and the operating point then needs gmin stepping, which the
+       bench rejects. The ota1 fault's patch is a hunk against the old
+       label lines. A name-for-name test fails a correct redraw, and a test
+       without names passes two merged nets.
+     - Every ota row and the ota1 fault fail at every corner
+     - The named nets keep one label each and are listed in each sheet's
+       description. The leaves are compared with golden netlists, ports and
+       named nets by name and every other net through a one-to-one map.
+       Both fault patches are cut again against the new sheets
+     - ``tests/test_leaf_netlists.py`` (with merged-net cases),
+       ``tests/test_bench_nodes.py``, the ota bench and the faults of the
+       CI run
+   * - 34
+     - At ff, 85 C, 1.14 V the PMOS side of ota1's output stack is the
+       nearer limit (86 mV across the PMOS cascode against 114 mV across
+       the NMOS cascode), and a lower folding node alone gains at most
+       1.9 dB while costing gain at ss_cold.
+     - ota1 below 60 dB at 0.45 V differential at ff_hot_low
+     - No change to the output stack was needed. The ota1 of
+       ``doc/failures.md`` 7.1, with its longer booster and shifter devices,
+       gives 62.5 dB at 0.45 V at ff_hot_low, 69.1 dB at ss_cold_bcs and
+       73.3 dB at ss_cold, with 74.1 dB, 77.5 dB and 78.5 dB at zero
+       output
+     - The ota bench at every corner in CI, and run crossings13
+   * - 35
+     - int1 settled in 86.9 ns at ff, 85 C, 1.32 V with wcs passives, seen
+       only in the crossing runs, and a CC of 600 fF adds about 0.4 pF of
+       PH2 load per side.
+     - int1_settling could fail at a crossing unseen
+     - The settle bench, the ota phase margins and the cmfb overshoots are
+       run again at the four crossings on the final circuit. int1 settles
+       in 81.7 ns at ff_hot_wcs, 8.3 ns inside the limit
+     - Run crossings13 on 6c3c0ab, recorded in README section 4.3

@@ -409,12 +409,9 @@ breakpoints only where the comparator resolves and takes a 5 ns step limit
 
 ### 4.3 Crossings
 
-Each block's shortest bench was run once outside CI (`make crossings`,
+Each block's shortest bench is run outside CI (`make crossings`,
 configuration `signoff/extra/crossings.toml`) at four crossings of the
-locked corners. Apart from the ota rows of the second table, those runs
-were made before ota1's input pair grew (`doc/failures.md` 7.1), and the
-cmfb, settle and modulator benches have not been run at the crossings on
-the present ota1.
+locked corners.
 
 | Crossing | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -423,24 +420,41 @@ the present ota1.
 | ss_cold_bcs | ss | 1.14 V | -40 C | bcs |
 | ff_hot_wcs | ff | 1.32 V | 85 C | wcs |
 
-The figures below were made on 2026-12-24 with integ1 and ota1 simulated
-from their extraction. The cmfb, settle, path and modulator runs are run
-crossings3 on commit ed53943, with the modulator deck still at reltol = 1e-4.
-The ota, startup, clockgen, comparator, dac and pole runs are runs
-crossings_short and crossings_pole on commit a870bcd, with the segmented pole
-stimulus and the fit read at the end of PH1.
+The ota, cmfb and settle benches were run on the present circuit, commit
+6c3c0ab with cmfb1 at CC = 600 fF and CS = 900 fF, by `signoff sim
+signoff/extra/crossings.toml ota cmfb settle` (run crossings13), with integ1
+and ota1 simulated from their extraction and the cmfb bench biased from the
+bias block. Every row below is met at every crossing.
+
+| Bench and figure | Limit | ss_cold_low | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|
+| ota: ota1 gain (dB) | >= 60 | 78.0 | 74.1 | 77.5 | 76.7 |
+| ota: ota1 gain at 0.45 V differential (dB) | >= 60 | 71.5 | 62.5 | 69.1 | 73.8 |
+| ota: ota2 gain (dB) | >= 60 | 73.5 | 71.4 | 72.9 | 73.6 |
+| ota: ota2 gain at 0.30 V differential (dB) | | 63.7 | 67.6 | 61.9 | 72.7 |
+| ota: ota1 phase margin, lower phase (deg) | >= 60 | 72.0 | 78.9 | 71.7 | 78.8 |
+| ota: ota2 phase margin, lower phase (deg) | >= 60 | 83.0 | 81.5 | 81.8 | 83.0 |
+| ota: bias current (uA) | | 12.77 | 9.16 | 14.21 | 7.45 |
+| cmfb: ota1 residual after 10 cycles (%) | <= 1 | 0.21 | 0.17 | 0.16 | 0.28 |
+| cmfb: ota1 overshoot (%) | <= 5 | 0.001 | 0 | 0.003 | 0.004 |
+| cmfb: ota2 residual after 10 cycles (%) | <= 1 | 0.011 | 0.43 | 0.083 | 0.47 |
+| cmfb: ota2 overshoot (%) | <= 5 | 0.041 | 0 | 0.090 | 0.032 |
+| settle: int1 settling, slower step (ns) | <= 90 | 69.9 | 59.2 | 62.3 | 81.7 |
+
+int1 settling at ff_hot_wcs keeps 8.3 ns of margin, against the 86.9 ns that
+the crossings3 run gave there before ota1's input pair grew. The larger CC
+and CS of cmfb1 raised ota1's phase margin at every crossing, from 67.7 to
+72.0 deg in the run cross_ota on aec8fd6 to 71.7 to 78.9 deg.
+
+The other benches were last run at the crossings on earlier circuits and
+have not been run there since ota1's input pair grew and cmfb1's capacitors
+changed. The path and modulator runs are run crossings3 on commit ed53943,
+with the modulator deck still at reltol = 1e-4. The startup, clockgen,
+comparator, dac and pole runs are runs crossings_short and crossings_pole on
+commit a870bcd.
 
 | Bench and figure | ss_cold_low | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|
-| ota: ota1 gain (dB) | 70.1 | 67.6 | 69.3 | 70.6 |
-| ota: ota1 gain at 0.45 V (dB) | 63.7 | 55.0 | 60.7 | 67.9 |
-| ota: ota2 gain (dB) | 73.5 | 71.4 | 72.9 | 73.6 |
-| ota: ota2 gain at 0.30 V (dB) | 63.7 | 67.6 | 61.9 | 72.7 |
-| ota: lowest phase margin (deg) | 83.0 | 81.5 | 81.8 | 83.0 |
-| ota: bias current (uA) | 12.77 | 9.16 | 14.21 | 7.45 |
-| cmfb: ota1 residual, overshoot (%) | 0.19, 0.20 | 0.79, 0 | 0.22, 0.22 | 0.68, 0 |
-| cmfb: ota2 residual, overshoot (%) | 0.12, 0.005 | 0.39, 0.015 | 0.10, 0.018 | 0.32, 0.003 |
-| settle: int1 settling, slower step (ns) | 70.5 | 72.3 | 56.0 | 86.9 |
 | startup: start (us) | 0 | 0 | 0 | 0 |
 | comparator: errors, resolve time (ns) | 0, 1.18 | 0, 0.52 | 0, 1.18 | 0, 0.44 |
 | dac: settling constant (ns) | 0.76 | 0.67 | 0.76 | 0.68 |
@@ -452,22 +466,7 @@ stimulus and the fit read at the end of PH1.
 | modulator: power (mW) | 0.393 | 0.327 | 0.437 | 0.323 |
 
 clockgen ran at every crossing with its phase edges in order, and every
-modulator run converted the whole 256 counted cycles. ota1 then fell to
-55.0 dB at 0.45 V differential at ff_hot_low (`doc/failures.md` 1.11). The
-settling of int1 at ff_hot_wcs, 86.9 ns against the 90 ns limit, had the
-least margin of the crossings.
-
-The ota bench was run again at the four crossings on commit aec8fd6, with
-the present ota1 extracted (`signoff sim signoff/extra/crossings.toml ota`,
-run cross_ota). ota1 now holds 60 dB at 0.45 V differential at every
-crossing, so that row no longer stands in `signoff/pending`.
-
-| Crossing | ota1 gain (dB) | ota1 gain at 0.45 V (dB) | ota1 phase margin (deg) |
-|---|---|---|---|
-| ss_cold_low | 78.0 | 71.5 | 67.9 |
-| ff_hot_low | 74.1 | 62.5 | 71.2 |
-| ss_cold_bcs | 77.5 | 69.1 | 67.7 |
-| ff_hot_wcs | 76.7 | 73.8 | 72.0 |
+modulator run converted the whole 256 counted cycles.
 
 Design failures met on the way are kept in `doc/failures.md`, and the design
 review with the cases it found in `doc/design_review.rst`.

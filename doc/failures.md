@@ -19,7 +19,7 @@ unless a section or row names the extracted integ1 and ota1.
 | 1.9 | ota bench operating point reached only by gmin stepping, which the bench must reject | Plain Newton iteration from a zero start does not find the boosted cascodes' bias | Operating-point guesses (.nodeset, tracking VDD and the swing target) in each bench loop; every corner then converges without stepping |
 | 1.10 | With the output at +/-0.225 V per side at ss_cold, the gain is 43.3 dB (ota1) and 58.0 dB (ota2), against the 60 dB that the plan asks over the state swing | The booster's gate-source voltage (0.33 V at ss_cold, 0.17 V at ff_hot) sets the folding node, so the NMOS cascode leaves saturation near 0.39 V at ss_cold. At tt the PMOS cascode left saturation first, because VBPC gave the PMOS source 0.32 V against a saturation voltage of 0.19 V | In ota1 a PMOS follower on its own well (MPLS, 2.5 uA from MPLB) shifts the folding node up into a long booster device (0.5 um / 3 um), so the folding node sits at 0.15 V to 0.24 V over the corners. MPCAS is doubled to 160 um and MPBPC widened to 2 um, so the source keeps about 0.25 V. ota1 then holds 63.5 dB to 65.8 dB at 0.45 V differential over the corners. ota2 is left as it was, since its state swing stays below 0.25 V and it holds 65.0 dB at 0.30 V |
 | 1.11 | At the ff, 85 C, 1.14 V crossing, ota1 gave 46.4 dB at 0.45 V differential with the booster device at 0.5 um / 4 um | The follower's shift and the booster's gate-source voltage move apart with temperature, so the folding node rose to 0.28 V hot while the supply was low | Booster device shortened to 3 um, which lowers the folding node by about 0.05 V. That crossing then gives 55.0 dB at 0.45 V and 60.6 dB at 0.36 V, above the largest int1 swing. |
-| 1.12 | ota1's common-mode error after a 50 mV step decays by about 0.45 a cycle for four cycles, then by only 0.83 a cycle, so 0.8 % to 1.1 % of the step is left after ten cycles (crossings3 at ff_hot_low; 1.082 % at ff_hot on the extracted ota1). The tail current source MPTAIL at 88 um / 2 um in place of 44 um / 1 um, to lower the tail's output conductance, raised the residual on the schematic ota1 at ff_hot from 0.923 % to 1.431 % (`signoff sim signoff/harsigma.toml cmfb --corner ff_hot --schematic`) | The slow part follows the summing-node common mode, which the Cs1 switches restore by Cs1 / (Cs1 + Cf1), that is by 1/6 a cycle, so the output common mode tracks whatever input-common-mode sensitivity the OTA has. The longer tail did not lower that sensitivity; its larger drain capacitance and the shifted current made it worse | Not taken. ota1_cm_settling stays listed with its three recorded attempts (1.12, 5.10, 6.16) |
+| 1.12 | ota1's common-mode error after a 50 mV step decays by about 0.45 a cycle for four cycles, then by only 0.83 a cycle, so 0.8 % to 1.1 % of the step is left after ten cycles (crossings3 at ff_hot_low; 1.082 % at ff_hot on the extracted ota1). The tail current source MPTAIL at 88 um / 2 um in place of 44 um / 1 um, to lower the tail's output conductance, raised the residual on the schematic ota1 at ff_hot from 0.923 % to 1.431 % (`signoff sim signoff/harsigma.toml cmfb --corner ff_hot --schematic`) | The cause first recorded here, the output common mode following the summing-node common mode, does not hold: an ideal tail source raises the residual at every corner (design review row 32). The 200 fF CC moved CMC too little against the gate load of MPSRCP and MPSRCN, so each PH1 corrected only part of the output's common-mode error (8.1) | CC 600 fF and CS 900 fF in cmfb1 (8.1) |
 
 ## 2. Bias, clocks, comparator and dac
 
@@ -130,3 +130,15 @@ extracted.
 | 7.6 | The model's noise was the same for every seed | In Verilator 5.046 a task that passes an inout argument on to a nested task hands it zero in place of the incoming value | The generator state is an indexed array of the module; a test compares the noise of two seeds |
 | 7.7 | Candidates for 7.1 on the schematic ota1 (tt, ss_cold and ff_hot): the input pair alone at 40 um / 1 um left 27.8 uV; larger bias legs of the wrong finger width took 22 % of the sink current and 41 deg of phase margin; MPSRC at 96 um / 3 um loaded CMC and raised ota1's common-mode residual to 3.3 % (tt) and 5.5 % (ff_hot); larger sinks as well left 58.7 deg of phase margin at ss_cold; the pair alone at 200 um / 1 um left 16.2 uV at tt and 22.1 uV at ff_hot | Below 13 uV the booster loads and the pair must both grow, and the PMOS sources must stay as they are, because their gate load on CMC slows the common-mode loop | The sizing of 7.1 (11.7 uV, 10.0 uV and 14.6 uV on the schematic) |
 | 7.8 | Over the input pair of 7.1 the noise deck read 27 uV on the schematic, of which 24 uV was the shot noise of the pair's gate current (88 pA a device against 19 pA before) | The summing node of the noise case held only capacitance, so the continuous run integrated that current on Cf toward 20 Hz. In the clocked circuit it is a charge of about i T a cycle, about 35 nV referred to the input in band | 10 uF on each summing node of the noise cases shunts every current noise there; the OTA's own voltage noise, referred to the source in series with its input, does not change, and the switches' noise stays in the kT/C term |
+
+## 8. Schematics and the common-mode residual
+
+The runs below used `signoff sim` with ota1 and integ1 from their
+extraction. Run cm_bias is the cmfb bench biased from the bias block on a
+copy of 6f910c5, and run crossings13 is `signoff sim
+signoff/extra/crossings.toml ota cmfb settle` on 6c3c0ab.
+
+| No. | Seen | Cause | Fix |
+|---|---|---|---|
+| 8.1 | With the cmfb bench biased from the bias block, so that each OTA runs at its corner's own current, ota1's common-mode residual after ten cycles was 0.70 % (tt), 0.08 % (ss_cold) and 1.43 % (ff_hot) in run cm_bias, against 0.78 %, 0.34 % and 1.29 % with the ideal 10 uA references | cmfb1's CC of 200 fF was small against the gate load of MPSRCP and MPSRCN on CMC, so CMC followed only part of the output's common-mode error in each PH1 | CC 600 fF and CS 900 fF (20 um and 24.49 um MIM squares, sheet and integ1 layout). The same copy then gave 0.16 %, 0.26 % and 0.13 %, and run crossings13 gave 0.16 % to 0.28 % at the four crossings with int1 settling at most 81.7 ns (ff_hot_wcs) |
+| 8.2 | A redrawn sheet netlists its unlabelled nets as net1, net2 and so on, while the ota bench's .nodeset lines name 9 internal nets of each OTA and 18 of the bias block, ngspice drops a guess on a missing node with a warning only, and two planted faults are text hunks against the old label lines | The leaves were grids of labels, so every net had a name that some file could rely on | The named nets keep one label each and are listed in each sheet's description. tests/test_leaf_netlists.py compares every leaf with its golden netlist (ports and named nets by name, other nets through a one-to-one map) and tests/test_bench_nodes.py follows every .nodeset and save node through the decks' instances. Both fault patches were cut again against the new sheets |
