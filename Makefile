@@ -52,8 +52,11 @@ golden:
 	done
 
 # A small PNG of each leaf, from xschem's own SVG export and rsvg-convert
-# (Debian package librsvg2-bin); never in CI.
+# (Debian package librsvg2-bin); never in CI. The datasheet keeps three.
+DOC_SHEETS := ota1 comparator clockgen
+
 schematics: $(LEAVES:%=build/schematics/%.png)
+	for leaf in $(DOC_SHEETS); do cp build/schematics/$$leaf.png doc/schematic_$$leaf.png || exit 1; done
 
 build/schematics/%.png: xschem/%.sch scripts/schematic_svg.tcl
 	@mkdir -p $(@D) $(HOME)/.xschem

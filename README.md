@@ -138,6 +138,8 @@ The other targets are listed below. None of them runs in CI.
 | `make datasheet` | the datasheet's plots in `doc/` from the last signoff run and `data/model/` |
 | `make fits`, `make lpcaps` | pole fits at every corner and the T-network solve (section 3.4) |
 | `make crossings` | every bench once at the four crossings (section 4.3) |
+| `make schematics` | a PNG of every leaf sheet into `build/schematics/`, and those of ota1, the comparator and the clock generator into `doc/` |
+| `make golden` | the golden leaf netlists of `tests/test_leaf_netlists.py`, only in a commit that changes a circuit on purpose |
 
 The tools below must be on the machine. The check stops with a message when
 one is missing.
@@ -152,6 +154,7 @@ one is missing.
 | IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | devices, models, PCells and xschem symbols |
 | Verilator and g++ | the real-number model |
 | python3 with numpy and scipy | measurements, coefficient solver |
+| rsvg-convert (Debian package librsvg2-bin) | `make schematics` only, so CI does not install it |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run
 that ends `SIGNOFF OPEN` has every failing item listed in `signoff/pending`,
