@@ -229,11 +229,11 @@ the schematic and with the capacitance of its own extraction, and LVS still
 runs on the layout.
 
 The drawn cells have the sizes below, the bounding boxes of the cells that
-`make layout` wrote on aec8fd6.
+`make layout` wrote on 6c3c0ab, where cmfb1's capacitors grew.
 
 | Cell | Width x height | Area |
 |---|---|---|
-| integ1 | 321.0 um x 593.8 um | 190,581 um2 |
+| integ1 | 321.0 um x 604.1 um | 193,903 um2 |
 | ota1 | 149.4 um x 96.7 um | 14,447 um2 |
 
 About half of the integ1 box is empty, so the cell can still be compacted.

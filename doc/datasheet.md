@@ -154,21 +154,36 @@ modulator after an overload.
 
 integ1, the first integrator with ota1, cmfb1, its switches, Cs1, Cf1 and the
 local-path T-networks, is drawn by `layout/integ1.py` and measures
-321.0 um x 593.8 um (`make layout` on aec8fd6). Cs1 and Cf1 of both sides are 24 unit MIMs in a
+321.0 um x 604.1 um (`make layout` on 6c3c0ab). Cs1 and Cf1 of both sides are 24 unit MIMs in a
 common-centroid core inside a ring of dummies. ota1's input pair lies in a
 row of its own in common centroid, with a well tie between its pieces. DRC
 in the kit's KLayout deck passes with no error and LVS matches.
 
 ![integ1 layout](integ1_layout.png)
 
-## 9. Rows not yet met
+## 9. Schematics
+
+Every leaf cell is an xschem sheet in `xschem/`, drawn as a circuit with the
+reason for each device size beside it. The three below are drawn by `make
+schematics` from xschem's own SVG export. ota1 is the PMOS-input folded
+cascode of the first integrator, with gain-boosted NMOS cascodes and its bias
+legs on the left. The comparator is a StrongARM latch followed by a NAND
+set-reset hold. The clock generator makes the two non-overlapping phases,
+their complements and the delayed phases for bottom-plate sampling.
+
+![ota1](schematic_ota1.png)
+
+![Comparator](schematic_comparator.png)
+
+![Clock generator](schematic_clockgen.png)
+
+## 10. Rows not yet met
 
 The rows below are not met. The binding ones stand in `signoff/pending` with
 their best figures; the stretch row is printed and gates nothing.
 
 | Row | Best figure | Reason |
 |---|---|---|
-| ota1_cm_settling | 1.29 % at ff_hot (limit 1 %) | after four fast cycles the common-mode error follows the summing-node common mode; the larger input pair raised it from 1.09 % |
 | sndr_stretch | 82.2 dB at ff_hot (goal 86 dB) | the ideal loop gives about 85 dB, so the goal lies above what this loop reaches |
 | lpcaps_solve | | the T-networks are not solved again for the present circuit |
 | integ1_input_coupling | | the input wiring couples 1.6 fF and 3.1 fF into the summing nodes |
