@@ -191,7 +191,7 @@ instead, because its extraction carries its own wiring.
 | Block | Source | Contents |
 |---|---|---|
 | clockgen | `xschem/clockgen.sch` | non-overlapping phases with delayed copies for bottom-plate sampling and buffered complements |
-| ota1, ota2 | `xschem/ota1.sch`, `xschem/ota2.sch` | PMOS-input folded cascodes with regulated NMOS cascodes; in ota1 a PMOS follower shifts the folding node into each booster, so the folding node sits near 0.2 V at every corner, and a 200 um / 1 um input pair keeps its flicker noise near 10 uV in band |
+| ota1, ota2 | `xschem/ota1.sch`, `xschem/ota2.sch` | PMOS-input folded cascodes with regulated NMOS cascodes; in ota1 a PMOS follower shifts the folding node into each booster, so the folding node sits near 0.2 V at every corner, and a 200 um / 1 um input pair keeps its in-band input noise near 10 uV |
 | cmfb1, cmfb2 | `xschem/cmfb1.sch`, `xschem/cmfb2.sch` | switched-capacitor common-mode feedback |
 | tgate, nswitch, pswitch | `xschem/` | switches by voltage range (below 0.4 V NMOS, above 0.8 V PMOS, between them a 0.5 um gate pair) |
 | localpath | `xschem/localpath.sch` | switches of the leakage-compensating T-network, its input plate on the delayed phases |
