@@ -21,8 +21,8 @@ The block diagram is drawn by `scripts/block_diagram.py`.
 ## 1. Results
 
 The rows below come from `signoff run signoff/harsigma.toml` and
-`signoff run signoff/integ1.toml` on commit aec8fd6, and were the same in the
-fresh-clone run of section 4.2. integ1 and ota1 are
+`signoff run signoff/integ1.toml` in the fresh-clone run of `.ci/run` on
+commit 8ef8e22 (section 4.2). integ1 and ota1 are
 simulated from their extracted layouts (Magic, capacitance only, parallel
 fingers joined), every other block from its schematic with estimated wire
 loads, and the model rows from the real-number model. Each cell gives the
@@ -34,49 +34,48 @@ marked pending stand in `signoff/pending` with their reason.
 |---|---|---|---|---|---|---|
 | ota1_dc_gain | >= 60 dB | 77.0 | 78.5 | 76.3 | ota | met |
 | ota2_dc_gain | >= 60 dB | 73.7 | 74.0 | 73.3 | ota | met |
-| ota1_phase_margin (lower of PH1 and PH2) | >= 60 deg | 70.1 | 68.1 | 70.7 | ota | met |
+| ota1_phase_margin (lower of PH1 and PH2) | >= 60 deg | 77.0 | 72.4 | 78.5 | ota | met |
 | ota2_phase_margin (lower of PH1 and PH2) | >= 60 deg | 82.8 | 84.0 | 81.2 | ota | met |
-| ota1_cm_overshoot | <= 5 % | 0 | 0.005 | 0 | cmfb | met |
-| ota2_cm_overshoot | <= 5 % | 0.041 | 0.042 | 0.009 | cmfb | met |
-| ota1_cm_settling | <= 1 % | 0.78 | 0.34 | 1.29 | cmfb | pending |
-| ota2_cm_settling | <= 1 % | 0.24 | 0.06 | 0.42 | cmfb | met |
-| int1_settling | <= 90 ns | 67.9 | 79.5 | 57.4 | settle | met |
-| int1_pole | 0.9985 to 1 | 0.999886 | 0.999883 | 0.999884 | pole | met |
+| ota1_cm_overshoot | <= 5 % | 0 | 0 | 0.005 | cmfb | met |
+| ota2_cm_overshoot | <= 5 % | 0.016 | 0 | 0.029 | cmfb | met |
+| ota1_cm_settling | <= 1 % | 0.16 | 0.27 | 0.13 | cmfb | met |
+| ota2_cm_settling | <= 1 % | 0.23 | 0.08 | 0.42 | cmfb | met |
+| int1_settling | <= 90 ns | 69.3 | 77.5 | 59.7 | settle | met |
+| int1_pole | 0.9985 to 1 | 0.999890 | 0.999886 | 0.999891 | pole | met |
 | int2_pole | 0.9985 to 1 | 0.999857 | 0.999846 | 0.999849 | pole | met |
-| int1_pole_mismatch | 0.9985 to 1 | 0.999881 to 0.999890 | - | - | pole | met |
+| int1_pole_mismatch | 0.9985 to 1 | 0.999888 to 0.999895 | - | - | pole | met |
 | int2_pole_mismatch | 0.9985 to 1 | 0.999846 to 0.999879 | - | - | pole | met |
 | function_tt | <= 2 % FS | 0.78 | - | - | modulator | met |
-| dc_mean | <= 2 % FS | 0.78 | 0 | 0.78 | modulator | met |
+| dc_mean | <= 2 % FS | 0.78 | 0.78 | 0 | modulator | met |
 | dc_mean_mismatch | <= 2 % FS | 0 to 0.78 | - | - | modulator | met |
-| int1_swing | <= 0.45 V | 0.350 | 0.341 | 0.355 | modulator | met |
-| int2_swing | <= 0.45 V | 0.242 | 0.233 | 0.231 | modulator | met |
+| int1_swing | <= 0.45 V | 0.344 | 0.321 | 0.384 | modulator | met |
+| int2_swing | <= 0.45 V | 0.235 | 0.199 | 0.290 | modulator | met |
 | power | <= 0.6 mW | 0.361 | - | - | modulator | met |
 | bias_startup | <= 20 us | 0 | 0 | 0 | startup | met |
 | ota1_gain_cold_high (-40 C, 1.32 V) | >= 60 dB | 80.0 | 80.5 | 79.6 | ota | met |
 | ota2_gain_cold_high (-40 C, 1.32 V) | >= 60 dB | 76.4 | 76.5 | 76.2 | ota | met |
-| int1_pole_cold_high (-40 C, 1.32 V) | 0.9985 to 1 | 0.999902 | 0.999908 | 0.999894 | pole | met |
-| int2_pole_cold_high (-40 C, 1.32 V) | 0.9985 to 1 | 0.999897 | 0.999899 | 0.999892 | pole | met |
-| sndr (model) | >= 80 dB | 82.3 | 83.6 | 82.2 | model | met |
-| model_agreement | <= 1.5 % FS | 0.78 | 0.78 | 0.78 | modulator | met |
-| sndr_stretch (model) | >= 86 dB | 82.3 | 83.6 | 82.2 | model | stretch, missed |
-| thd_stretch (model) | <= -90 dBc | -92.2 | -92.5 | -92.9 | model | stretch, met |
+| int1_pole_cold_high (-40 C, 1.32 V) | 0.9985 to 1 | 0.999910 | 0.999916 | 0.999901 | pole | met |
+| int2_pole_cold_high (-40 C, 1.32 V) | 0.9985 to 1 | 0.999899 | 0.999899 | 0.999894 | pole | met |
+| sndr (model) | >= 80 dB | 82.0 | 82.4 | 81.8 | model | met |
+| model_agreement | <= 1.5 % FS | 0 | 0 | 0.78 | modulator | met |
+| sndr_stretch (model) | >= 86 dB | 82.0 | 82.4 | 81.8 | model | stretch, missed |
+| thd_stretch (model) | <= -90 dBc | -92.0 | -91.5 | -90.6 | model | stretch, met |
 
-`signoff run signoff/harsigma.toml` ended `SIGNOFF OPEN`: spec had 26 of
-its 27 items passed, the open one (ota1_cm_settling) listed in
-`signoff/pending`, once the rows of sndr and the DAC-swap fault, which that
-run found met, were taken out of the list. Both planted faults of that
-configuration were caught: the ota1 cascode bias by ota1_dc_gain (57.8 dB
-at tt, 56.7 dB at ff_hot, 60.3 dB at ss_cold) and the DAC swap by sndr
-(26.3 dB to 26.4 dB, the model's weights into integ2 of -0.141 V and
-+0.141 V for the bits +1 and -1). `signoff run signoff/integ1.toml` ended
+`signoff run signoff/harsigma.toml` ended `SIGNOFF PASS`, with all 26 spec
+items met. Both planted faults of that configuration were caught: the ota1
+cascode bias by ota1_dc_gain (57.8 dB at tt, 56.7 dB at ff_hot, 60.3 dB at
+ss_cold) and the DAC swap by sndr (26.3 dB to 26.4 dB, the model's weights
+into integ2 of -0.141 V and +0.141 V for the bits +1 and -1). `signoff run signoff/integ1.toml` ended
 `SIGNOFF PASS`: DRC with zero errors in the kit's KLayout deck, LVS matched,
 int1_settling on the extracted integ1, and its layout fault caught by LVS.
+`signoff/pending` still holds two parts that are not finished, lpcaps_solve
+and integ1_input_coupling, which gate no row.
 
-ota1_cm_settling misses at ff_hot on the extracted ota1 (1.29 %). After four
-fast cycles the common-mode error decays only at the rate at which the Cs1
-switches restore the summing-node common mode, three recorded attempts did
-not bring it under 1 % (`doc/failures.md` 1.12, 5.10 and 6.16), and the
-larger input pair that the noise needs raised it from 1.09 % (7.1).
+ota1_cm_settling is met since cmfb1's CC grew from 200 fF to 600 fF and its
+CS from 300 fF to 900 fF. The 200 fF CC had moved CMC too little against the
+gate load of ota1's output sources, which left 1.43 % at ff_hot once the
+cmfb bench took its bias currents from the bias block
+(`doc/failures.md` 1.12 and 8.1).
 
 The pole bench drives both integrators open-loop in four reset segments of
 12 cycles, with inputs and bits fixed in advance, and the fit reads both
@@ -326,19 +325,20 @@ model alone from those in a few seconds and writes its spectrum to
 `build/model/`, and `make sweep` writes SNDR against input amplitude and
 against c1 and c2.
 
-The sweeps below were made by `make sweep CORNER=ff_hot` on f8399ae, from
-the model parameters of ff_hot (the worst corner) in `data/model/`, with the
-model's noise on. SNDR against input amplitude is given below.
+The sweeps below were made by `make sweep CORNER=ff_hot` on 8ef8e22, from
+the model parameters of ff_hot (the worst corner) in `data/model/`, written
+by the model bench of the fresh-clone run of section 4.2, with the model's
+noise on. SNDR against input amplitude is given below.
 
 | Input (dBFS) | -100 | -80 | -60 | -40 | -20 | -10 | -5 | 0 |
 |---|---|---|---|---|---|---|---|---|
-| SNDR (dB) | -10.8 | 9.1 | 27.1 | 48.7 | 68.8 | 78.6 | 82.2 | 51.2 |
+| SNDR (dB) | -10.5 | 8.8 | 27.6 | 48.5 | 68.8 | 78.3 | 82.9 | 51.2 |
 
-The peak SNDR is 82.2 dB at -5 dBFS, and at 0 dBFS the loop overloads. With
+The peak SNDR is 82.9 dB at -5 dBFS, and at 0 dBFS the loop overloads. With
 k1 or k2 moved so that c1 or c2 at zero output runs from 0.998 to 1.0005,
-the SNDR at -6 dBFS stays between 81.7 dB and 82.1 dB (c1) and between
-81.5 dB and 82.2 dB (c2), so the loop does not depend on the last 1e-4 of
-either pole. `make model CORNER=ff_hot` gives 82.2 dB SNDR and -92.9 dBc THD
+the SNDR at -6 dBFS stays between 81.6 dB and 82.3 dB (c1) and between
+81.4 dB and 81.9 dB (c2), so the loop does not depend on the last 1e-4 of
+either pole. `make model CORNER=ff_hot` gives 81.8 dB SNDR and -90.6 dBc THD
 in about 2 s.
 
 ## 4. Verification
@@ -368,29 +368,33 @@ Since ota1's input pair grew, its fault leaves the gain at ss_cold at
 
 ### 4.2 Run time
 
-Each bench's run time below was read from its run folders (deck written to
-log closed) in the `signoff run` of `.ci/run` on a fresh clone of commit
-44e83c3 with an empty HOME, with eight runs sharing the eight cores of the
-CI host and no other work. The whole of `.ci/run` took 23 minutes and
-157 CPU-minutes (user time of `time bash .ci/run`; 156 on 60274b2), 7 over the 150
-CPU-minutes that a 2-core host allows, so the figure stands as row
-ci_cpu_time in `signoff/pending`. Two fresh-clone runs of the circuit before
-the model bench took 139 (fd49ebd) and 115 (83b0cae) CPU-minutes. That run
-ended `SIGNOFF OPEN` for harsigma.toml (25 of 26 spec items, the open one
-listed in `signoff/pending`, both faults caught) and `SIGNOFF PASS` for
-integ1.toml, with 171 tests passed.
+Each bench's run time below was read from its run folders (first file
+written to last file closed) in the `signoff run` of `.ci/run` on a fresh
+clone of commit 8ef8e22 with an empty HOME, with eight runs sharing the
+eight cores of the CI host and no other work. The whole of `.ci/run` took
+23 minutes and 149.9 CPU-minutes (user time of `time bash .ci/run`), within
+the 150 CPU-minutes that a 2-core host allows. The margin is smaller than
+the spread between runs of one circuit, which has reached 24 CPU-minutes.
+Earlier fresh-clone runs took 157 (44e83c3) and 156 (60274b2)
+CPU-minutes, and 139 (fd49ebd) and 115 (83b0cae) before the model bench.
+That run ended `SIGNOFF PASS` for harsigma.toml and integ1.toml, with 217
+tests passed.
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| ota (harsigma.toml) | 6 | 4 | 22 |
-| cmfb | 3 | 235 | 667 |
-| settle (harsigma.toml) | 3 | 91 | 262 |
-| settle (integ1.toml) | 3 | 86 | 253 |
-| pole | 14 | 159 | 2064 |
-| startup | 3 | 7 | 15 |
-| modulator, with the agreement in its three unseeded runs | 7 | 899 | 5615 |
-| model | 3 | 117 | 245 |
-| dac_swap and ota1 faults (their benches at three corners on a copy) | 6 | | 104 s wall |
+| ota (harsigma.toml) | 6 | 5 | 22 |
+| cmfb | 3 | 222 | 651 |
+| settle (harsigma.toml) | 3 | 93 | 251 |
+| settle (integ1.toml) | 3 | 69 | 207 |
+| pole | 14 | 150 | 1868 |
+| startup | 3 | 5 | 13 |
+| modulator, with the agreement in its three unseeded runs | 7 | 895 | 5488 |
+| model | 3 | 92 | 219 |
+| dac_swap and ota1 faults (their benches at three corners on a copy) | 6 | | 93 s wall |
+| pytest, 217 tests (leaf netlists and bench nodes about 3 s) | | | 18 s wall |
+
+The cmfb bench now holds the bias block as well, and its three runs took
+651 s against 667 s on 44e83c3, so the change adds no measurable time.
 
 The model bench, its fault and the agreement add about 13 CPU-minutes: one
 set of block simulations takes 53 s to 85 s (its longest deck, the path

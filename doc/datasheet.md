@@ -48,7 +48,8 @@ modulator bench (10 ohm on each reference, 500 ohm on each input).
 ## 4. Electrical characteristics
 
 Every figure below comes from `signoff run signoff/harsigma.toml` and
-`signoff run signoff/integ1.toml` on commit aec8fd6. The source column says
+`signoff run signoff/integ1.toml` in the fresh-clone run of `.ci/run` on
+commit 8ef8e22. The source column says
 whether a figure is from the model, from the schematic (every block but
 integ1 and ota1) or from the extracted layout (integ1 and ota1, Magic's
 capacitance extraction with the parallel fingers joined). Each cell gives the
@@ -56,22 +57,22 @@ value at that corner.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| SNDR, -6 dBFS at 996 Hz, 20 kHz band | >= 80 dB | 82.3 | 83.6 | 82.2 | model |
-| THD, -6 dBFS | <= -90 dBc (stretch) | -92.2 | -92.5 | -92.9 | model |
+| SNDR, -6 dBFS at 996 Hz, 20 kHz band | >= 80 dB | 82.0 | 82.4 | 81.8 | model |
+| THD, -6 dBFS | <= -90 dBc (stretch) | -92.0 | -91.5 | -90.6 | model |
 | Offset, untrimmed | | 0.0 mV | 0.0 mV | 0.0 mV | model |
-| Bitstream mean error, half-scale DC input | <= 2 % FS | 0.78 | 0 | 0.78 | schematic with extracted integ1 |
-| Model against transistors, bitstream mean | <= 1.5 % FS | 0.78 | 0.78 | 0.78 | model and schematic |
-| Largest int1 state, half-scale DC | <= 0.45 V | 0.350 | 0.341 | 0.355 | schematic with extracted integ1 |
-| Largest int2 state, half-scale DC | <= 0.45 V | 0.242 | 0.233 | 0.231 | schematic with extracted integ1 |
+| Bitstream mean error, half-scale DC input | <= 2 % FS | 0.78 | 0.78 | 0 | schematic with extracted integ1 |
+| Model against transistors, bitstream mean | <= 1.5 % FS | 0 | 0 | 0.78 | model and schematic |
+| Largest int1 state, half-scale DC | <= 0.45 V | 0.344 | 0.321 | 0.384 | schematic with extracted integ1 |
+| Largest int2 state, half-scale DC | <= 0.45 V | 0.235 | 0.199 | 0.290 | schematic with extracted integ1 |
 | Supply power, references excluded | <= 0.6 mW at tt | 0.361 | 0.354 | 0.398 | schematic with extracted integ1 |
-| int1 settling to 0.1 % after a full-scale step | <= 90 ns | 67.9 | 79.5 | 57.4 | extracted integ1 |
+| int1 settling to 0.1 % after a full-scale step | <= 90 ns | 69.3 | 77.5 | 59.7 | extracted integ1 |
 | ota1 DC gain | >= 60 dB | 77.0 | 78.5 | 76.3 | extracted ota1 |
 | ota1 gain at 0.45 V differential output | | 70.6 | 73.3 | 71.9 | extracted ota1 |
 | ota2 DC gain | >= 60 dB | 73.7 | 74.0 | 73.3 | schematic |
-| ota1 phase margin, lower of PH1 and PH2 | >= 60 deg | 70.1 | 68.1 | 70.7 | extracted ota1 |
+| ota1 phase margin, lower of PH1 and PH2 | >= 60 deg | 77.0 | 72.4 | 78.5 | extracted ota1 |
 | ota2 phase margin, lower of PH1 and PH2 | >= 60 deg | 82.8 | 84.0 | 81.2 | schematic |
-| ota1 common-mode residual, 10 cycles after a step | <= 1 % | 0.78 | 0.34 | 1.29 | extracted ota1 |
-| ota2 common-mode residual, 10 cycles after a step | <= 1 % | 0.24 | 0.06 | 0.42 | schematic |
+| ota1 common-mode residual, 10 cycles after a step | <= 1 % | 0.16 | 0.27 | 0.13 | extracted ota1 |
+| ota2 common-mode residual, 10 cycles after a step | <= 1 % | 0.23 | 0.08 | 0.42 | schematic |
 | ota1 input noise, 20 Hz to 20 kHz | | 10.4 uV | 9.0 uV | 11.4 uV | extracted ota1, .noise |
 | Bias start-up after a 1 us supply ramp | <= 20 us | 0 | 0 | 0 | schematic |
 
@@ -80,8 +81,7 @@ no periodic noise analysis. The offset is 0.0 mV at every corner because the
 model's only offset source is capacitor mismatch against a difference of
 input and reference common modes, which is zero at the bench's levels. With
 four fixed-seed mismatch samples at tt the bitstream mean error is 0 % to
-0.78 % FS and the int1 state reaches 0.292 V to 0.372 V. The ota1
-common-mode residual misses its limit at ff_hot (section 9).
+0.78 % FS.
 
 ## 5. Leakage compensation
 
@@ -95,20 +95,20 @@ out; the only stored fits without the paths belong to an earlier circuit.
 
 | Corner | c1, pole bench | c1, model (gain term + k1) | c2, pole bench | c2, model (gain term + k2) |
 |---|---|---|---|---|
-| tt | 0.999886 | 0.999972 + 3.86e-5 = 1.000010 | 0.999857 | 0.999854 + 8.87e-6 = 0.999863 |
-| ss_cold | 0.999883 | 0.999976 + 3.87e-5 = 1.000015 | 0.999846 | 0.999860 + 8.75e-6 = 0.999868 |
-| ff_hot | 0.999884 | 0.999969 + 3.86e-5 = 1.000008 | 0.999849 | 0.999847 + 9.03e-6 = 0.999856 |
-| -40 C, 1.32 V (highest gain), worst of three | 0.999908 | | 0.999899 | |
+| tt | 0.999890 | 0.999972 + 3.86e-5 = 1.000010 | 0.999857 | 0.999854 + 8.87e-6 = 0.999863 |
+| ss_cold | 0.999886 | 0.999976 + 3.87e-5 = 1.000015 | 0.999846 | 0.999860 + 8.75e-6 = 0.999868 |
+| ff_hot | 0.999891 | 0.999969 + 3.86e-5 = 1.000008 | 0.999849 | 0.999847 + 9.03e-6 = 0.999856 |
+| -40 C, 1.32 V (highest gain), worst of three | 0.999916 | | 0.999899 | |
 
 The pole rows (0.9985 to 1.0000) are judged on the pole bench's c, which
 stays below 1 at every corner and at the highest-gain condition; eight
-mismatch samples at tt give c1 = 0.999881 to 0.999890 and c2 = 0.999846 to
+mismatch samples at tt give c1 = 0.999888 to 0.999895 and c2 = 0.999846 to
 0.999879. The transistor first integrator leaks about 1.2e-4 more than its
 DC gain predicts, so the model's c1 sits just above 1; the cause is not
 isolated, and the static gain leaves out the phase's finite settling and the
 switches' charge, which are the likely sources. The gap costs nothing
 measurable: across c1 and c2 from 0.998 to 1.0005 the model's SNDR at ff_hot
-stays between 81.5 dB and 82.2 dB (`make sweep`, section 6).
+stays between 81.4 dB and 82.3 dB (`make sweep`, section 6).
 
 ## 6. Typical curves
 
@@ -118,7 +118,7 @@ the white estimate of the OTA and kT/C noise.
 
 ![Output spectrum](spectrum.png)
 
-SNDR against input amplitude at ff_hot is shown below. It peaks at 82.2 dB
+SNDR against input amplitude at ff_hot is shown below. It peaks at 82.9 dB
 at -5 dBFS and falls to 51 dB at 0 dBFS, where the loop overloads.
 
 ![SNDR against input](sndr_amplitude.png)
@@ -137,7 +137,9 @@ Cs1 and Cf1.
 
 The curves are drawn by `make datasheet` (`scripts/datasheet.py`) from the
 run folders of the signoff run above and from the model parameters in
-`data/model/`, which `make model-data` copies from the model bench.
+`data/model/`, which `make model-data` copies from the model bench (the
+present files from the model bench of that run, by `python -m harsigma.sweep
+collect`).
 
 ## 7. Power-up and reset
 
@@ -179,11 +181,12 @@ their complements and the delayed phases for bottom-plate sampling.
 
 ## 10. Rows not yet met
 
-The rows below are not met. The binding ones stand in `signoff/pending` with
-their best figures; the stretch row is printed and gates nothing.
+Every binding row is met. The stretch row below is missed and gates
+nothing, and two parts of the design, listed in `signoff/pending`, are not
+finished.
 
 | Row | Best figure | Reason |
 |---|---|---|
-| sndr_stretch | 82.2 dB at ff_hot (goal 86 dB) | the ideal loop gives about 85 dB, so the goal lies above what this loop reaches |
+| sndr_stretch | 81.8 dB at ff_hot (goal 86 dB) | the ideal loop gives about 85 dB, so the goal lies above what this loop reaches |
 | lpcaps_solve | | the T-networks are not solved again for the present circuit |
 | integ1_input_coupling | | the input wiring couples 1.6 fF and 3.1 fF into the summing nodes |
