@@ -177,12 +177,15 @@ The top level is the SPICE subcircuit `harsigma` in `spice/harsigma.spice`.
 
 ### 3.2 Blocks
 
-Leaf cells are xschem schematics in `xschem/`, with the reason for each size
-beside the device. ota1 is drawn as a circuit with wires, and
-`tests/test_ota1_netlist.py` holds its netlist to the golden one in
-`tests/cases/ota1_netlist.spice` (made by the Makefile's xschem command).
-The other eleven leaves are still grids of devices joined by net labels,
-listed as leaf_drawings in `signoff/pending`. The integrators and the top level are SPICE subcircuits in
+Leaf cells are xschem schematics in `xschem/`, each drawn as a circuit with
+wires and the reason for each size beside its device. Labels sit only on
+ports and on the internal nets that a bench, the layout script or a planted
+fault names, and each sheet's description lists those nets.
+`tests/test_leaf_netlists.py` holds every leaf to its golden netlist in
+`tests/cases/netlists/` (written by `make golden`), with ports and the
+listed nets compared by name and every other net through a one-to-one map,
+and `tests/test_bench_nodes.py` checks that every node of a .nodeset or save
+line exists. The integrators and the top level are SPICE subcircuits in
 `spice/`. Estimated wire loads of the integrators sit in `spice/wires.spice`;
 the drawn integ1 takes the empty `integ1_wires` of `layout/no_wires.spice`
 instead, because its extraction carries its own wiring.
