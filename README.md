@@ -375,9 +375,12 @@ Each bench's run time below was read from its run folders (first file
 written to last file closed) in the `signoff run` of `.ci/run` on a fresh
 clone of commit 8ef8e22 with an empty HOME, with eight runs sharing the
 eight cores of the CI host and no other work. The whole of `.ci/run` took
-23 minutes and 149.9 CPU-minutes (user time of `time bash .ci/run`), within
-the 150 CPU-minutes that a 2-core host allows. The margin is smaller than
-the spread between runs of one circuit, which has reached 24 CPU-minutes.
+23 minutes and 149.9 CPU-minutes (user time of `time bash .ci/run`). A
+second fresh-clone run of ba9cafb, whose later commits change only
+documents and data, took 163.1 CPU-minutes with the same verdicts, so the
+150 CPU-minutes that a 2-core host allows is not held reliably and the
+figure stands as row ci_cpu_time in `signoff/pending`. The spread between
+runs of one circuit has reached 24 CPU-minutes.
 Earlier fresh-clone runs took 157 (44e83c3) and 156 (60274b2)
 CPU-minutes, and 139 (fd49ebd) and 115 (83b0cae) before the model bench.
 That run ended `SIGNOFF PASS` for harsigma.toml and integ1.toml, with 217
