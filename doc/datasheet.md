@@ -64,7 +64,7 @@ value at that corner.
 | Model against transistors, bitstream mean | <= 1.5 % FS | 0 | 0 | 0.78 | model and schematic |
 | Largest int1 state, half-scale DC | <= 0.45 V | 0.344 | 0.321 | 0.384 | schematic with extracted integ1 |
 | Largest int2 state, half-scale DC | <= 0.45 V | 0.235 | 0.199 | 0.290 | schematic with extracted integ1 |
-| Supply power, references excluded | <= 0.6 mW at tt | 0.361 | 0.354 | 0.398 | schematic with extracted integ1 |
+| Supply power, references excluded | <= 0.6 mW at tt | 0.361 | 0.355 | 0.398 | schematic with extracted integ1 |
 | int1 settling to 0.1 % after a full-scale step | <= 90 ns | 69.3 | 77.5 | 59.7 | extracted integ1 |
 | ota1 DC gain | >= 60 dB | 77.0 | 78.5 | 76.3 | extracted ota1 |
 | ota1 gain at 0.45 V differential output | | 70.6 | 73.3 | 71.9 | extracted ota1 |

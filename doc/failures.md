@@ -140,5 +140,5 @@ signoff/extra/crossings.toml ota cmfb settle` on 6c3c0ab.
 
 | No. | Seen | Cause | Fix |
 |---|---|---|---|
-| 8.1 | With the cmfb bench biased from the bias block, so that each OTA runs at its corner's own current, ota1's common-mode residual after ten cycles was 0.70 % (tt), 0.08 % (ss_cold) and 1.43 % (ff_hot) in run cm_bias, against 0.78 %, 0.34 % and 1.29 % with the ideal 10 uA references | cmfb1's CC of 200 fF was small against the gate load of MPSRCP and MPSRCN on CMC, so CMC followed only part of the output's common-mode error in each PH1 | CC 600 fF and CS 900 fF (20 um and 24.49 um MIM squares, sheet and integ1 layout). The same copy then gave 0.16 %, 0.26 % and 0.13 %, the fresh-clone CI run on 8ef8e22 0.16 %, 0.27 % and 0.13 %, and run crossings13 gave 0.16 % to 0.28 % at the four crossings with int1 settling at most 81.7 ns (ff_hot_wcs) |
+| 8.1 | With the cmfb bench biased from the bias block, so that each OTA runs at its corner's own current, ota1's common-mode residual after ten cycles was 0.70 % (tt), 0.08 % (ss_cold) and 1.43 % (ff_hot) in run cm_bias, against 0.78 %, 0.34 % and 1.29 % with the ideal 10 uA references | cmfb1's CC of 200 fF was small against the gate load of MPSRCP and MPSRCN on CMC, so CMC followed only part of the output's common-mode error in each PH1 | CC 600 fF and CS 900 fF (20 um and 24.49 um MIM squares, sheet and integ1 layout). The same copy with these capacitors then gave 0.16 %, 0.26 % and 0.13 % (run cm_caps), the fresh-clone CI run on 8ef8e22 0.16 %, 0.27 % and 0.13 %, and run crossings13 gave 0.16 % to 0.28 % at the four crossings with int1 settling at most 81.7 ns (ff_hot_wcs) |
 | 8.2 | A redrawn sheet netlists its unlabelled nets as net1, net2 and so on, while the ota bench's .nodeset lines name 9 internal nets of each OTA and 18 of the bias block, ngspice drops a guess on a missing node with a warning only, and two planted faults are text hunks against the old label lines | The leaves were grids of labels, so every net had a name that some file could rely on | The named nets keep one label each and are listed in each sheet's description. tests/test_leaf_netlists.py compares every leaf with its golden netlist (ports and named nets by name, other nets through a one-to-one map) and tests/test_bench_nodes.py follows every .nodeset and save node through the decks' instances. Both fault patches were cut again against the new sheets |
