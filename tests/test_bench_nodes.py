@@ -8,10 +8,10 @@
 # netlists that xschem writes from the sheets of today.
 
 import re
-from pathlib import Path
 
 import pytest
 
+from harsigma import fingers
 from test_leaf_netlists import LEAVES, ROOT, netlist_of
 
 DECKS = sorted([*ROOT.glob("benches/*.sp"), *ROOT.glob("benches/*.spice"), *ROOT.glob("benches/blocks/*.sp")])
@@ -20,15 +20,10 @@ TOP = "(top)"
 
 
 def logical_lines(text):
-    """Lines with '+' continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
-    return lines
+    """Statements with '+' continuations joined, comments dropped."""
+    kept = [raw.split(";")[0].rstrip() for raw in text.splitlines()
+            if raw.strip() and not raw.lstrip().startswith("*")]
+    return [line.strip() for line in fingers.logical_lines("\n".join(kept)) if line.strip()]
 
 
 class Scope:
