@@ -377,7 +377,8 @@ clone of commit 8ef8e22 with an empty HOME, with eight runs sharing the
 eight cores of the CI host and no other work. The whole of `.ci/run` took
 23 minutes and 149.9 CPU-minutes (user time of `time bash .ci/run`). A
 second fresh-clone run, of ba9cafb (8ef8e22 with only documents and data
-changed), took 163.1 CPU-minutes with the same verdicts and figures, so the
+changed), took 163.1 CPU-minutes and a third, of 8c5b1c9, 171.5, both with the same
+verdicts and figures, so the
 150 CPU-minutes that a 2-core host allows is not held reliably and the
 figure stands as row ci_cpu_time in `signoff/pending`. The spread between
 runs of one circuit has reached 24 CPU-minutes.
