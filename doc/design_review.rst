@@ -459,3 +459,9 @@ in it. Each finding was shown with short schematic decks of ota1 and cmfb1.
        run again at the four crossings on the final circuit. int1 settles
        in 81.7 ns at ff_hot_wcs, 8.3 ns inside the limit
      - Run crossings13 on 6c3c0ab, recorded in README section 4.3
+   * - 36
+     - Rows 20 and 34 take gain at swing from the ota bench, where CMC's
+       servo leaves the common-mode loop open at 10 Hz.
+     - Gain at swing overstated
+     - Figures withdrawn, model THD called optimistic
+     - No run, found by reading ``benches/ota_loops.spice``

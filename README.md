@@ -94,15 +94,16 @@ reltol = 1e-3 with a 5 ns step limit (`doc/failures.md` 5.15).
 Without the breakpoints the transient stopped with "Timestep too small" at
 ss_cold, ff_hot and in the mismatch samples (`doc/failures.md`, item 3.4).
 
-OTA gain over the output swing is printed by the ota bench as a figure, not a
-row. ota1 is judged at 0.45 V differential, the int1_swing limit, and ota2 at
-0.30 V, above the largest int2 swing that the modulator prints. Both hold
-60 dB at every corner, as the table below shows (ota bench, same CI run).
+No figure is given for OTA gain over the output swing. The ota bench prints
+one for ota1 at 0.45 V and for ota2 at 0.30 V differential output, but it
+drives CMC from a servo through 1 Mohm into 1 F. The common-mode loop is
+then open at the 10 Hz measurement point, which overstates the gain at large
+swing. The specification sets the gain at zero differential output. The bias
+current that the ota bench takes from the bias block is given below (same CI
+run).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ota1 gain at 0.45 V differential (dB) | 70.6 | 73.3 | 71.9 |
-| ota2 gain at 0.30 V differential (dB) | 71.7 | 65.0 | 71.8 |
 | bias current from the bias block (uA) | 10.31 | 11.58 | 9.43 |
 
 With the local paths idle (`signoff sim ... pole --at paths=0` on the
@@ -170,7 +171,7 @@ The top level is the SPICE subcircuit `harsigma` in `spice/harsigma.spice`.
 |---|---|---|
 | VDD, VSS | supply | 1.14 V to 1.32 V |
 | CLK | input | 5.12 MHz clock, PH1 while high |
-| RSTB | input | active-low reset, also held by the internal power-good detector |
+| RSTB | input | active-low reset, to be held low until the supply is up wherever a single clean release matters (the internal power-good detector can release early during a fast ramp) |
 | INP, INN | input | differential input, common mode 0.60 V +/- 0.05 V |
 | VREFP, VREFN | input | references, 0.95 V and 0.25 V, so full scale is 0.70 V differential |
 | DOUT | output | bit, valid from 20 ns after the rising edge of CLK until the next rising edge |
@@ -291,7 +292,10 @@ every cycle from its OTA's gain at the present output, read from a measured
 table, and from its capacitor ratios, plus the local path's k. The DAC levels
 and weights, the comparator, capacitor mismatch, kT/C and OTA noise are as
 listed below. Each state is held within the ends of its OTA table, so a loop
-that runs away still gives a figure.
+that runs away still gives a figure. The OTA table is taken with the
+common-mode loop open at the measurement frequency, as in the ota bench
+(section 1), so the model's b and c at large states, and its THD, may be
+optimistic.
 
 | Parameter | Block simulation | Deck |
 |---|---|---|
@@ -443,9 +447,7 @@ bias block. Every row below is met at every crossing.
 | Bench and figure | Limit | ss_cold_low | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|
 | ota: ota1 gain (dB) | >= 60 | 78.0 | 74.1 | 77.5 | 76.7 |
-| ota: ota1 gain at 0.45 V differential (dB) | >= 60 | 71.5 | 62.5 | 69.1 | 73.8 |
 | ota: ota2 gain (dB) | >= 60 | 73.5 | 71.4 | 72.9 | 73.6 |
-| ota: ota2 gain at 0.30 V differential (dB) | | 63.7 | 67.6 | 61.9 | 72.7 |
 | ota: ota1 phase margin, lower phase (deg) | >= 60 | 72.0 | 78.9 | 71.7 | 78.8 |
 | ota: ota2 phase margin, lower phase (deg) | >= 60 | 83.0 | 81.5 | 81.8 | 83.0 |
 | ota: bias current (uA) | | 12.77 | 9.16 | 14.21 | 7.45 |

@@ -25,7 +25,7 @@ The pins of the top level (`spice/harsigma.spice`, symbol
 |---|---|---|
 | VDD, VSS | supply | 1.14 V to 1.32 V |
 | CLK | input | 5.12 MHz clock, PH1 while high |
-| RSTB | input | active-low reset; the internal power-good detector also holds the reset |
+| RSTB | input | active-low reset, to be held low until the supply is up wherever a single clean release matters (section 7) |
 | INP, INN | input | differential input, common mode 0.60 V +/- 0.05 V |
 | VREFP, VREFN | input | references, 0.95 V and 0.25 V, so full scale is 0.70 V differential |
 | DOUT | output | bit, valid from 20 ns after the rising edge of CLK until the next rising edge |
@@ -67,7 +67,6 @@ value at that corner.
 | Supply power, references excluded | <= 0.6 mW at tt | 0.361 | 0.355 | 0.398 | schematic with extracted integ1 |
 | int1 settling to 0.1 % after a full-scale step | <= 90 ns | 69.3 | 77.5 | 59.7 | extracted integ1 |
 | ota1 DC gain | >= 60 dB | 77.0 | 78.5 | 76.3 | extracted ota1 |
-| ota1 gain at 0.45 V differential output | | 70.6 | 73.3 | 71.9 | extracted ota1 |
 | ota2 DC gain | >= 60 dB | 73.7 | 74.0 | 73.3 | schematic |
 | ota1 phase margin, lower of PH1 and PH2 | >= 60 deg | 77.0 | 72.4 | 78.5 | extracted ota1 |
 | ota2 phase margin, lower of PH1 and PH2 | >= 60 deg | 82.8 | 84.0 | 81.2 | schematic |
@@ -77,11 +76,13 @@ value at that corner.
 | Bias start-up after a 1 us supply ramp | <= 20 us | 0 | 0 | 0 | schematic |
 
 The model's noise is an estimate from ngspice's .noise, because ngspice has
-no periodic noise analysis. The offset is 0.0 mV at every corner because the
-model's only offset source is capacitor mismatch against a difference of
-input and reference common modes, which is zero at the bench's levels. With
-four fixed-seed mismatch samples at tt the bitstream mean error is 0 % to
-0.78 % FS.
+no periodic noise analysis. Its OTA gain over output is taken with the
+common-mode loop open at the measurement frequency, which overstates the
+gain at large swing, so the THD may be optimistic. The offset is 0.0 mV at
+every corner because the model's only offset source is capacitor mismatch
+against a difference of input and reference common modes, which is zero at
+the bench's levels. With four fixed-seed mismatch samples at tt the
+bitstream mean error is 0 % to 0.78 % FS.
 
 ## 5. Leakage compensation
 
@@ -143,14 +144,17 @@ collect`).
 
 ## 7. Power-up and reset
 
-RST is asserted while RSTB is low or the bias current is below about 70 % of
-its final value. While it is asserted, each integrator's summing nodes are
-held at VCMX and its outputs are shorted together, so the modulator starts
-from a zero state. The bias reaches 90 % of its final current within the
-1 us supply ramp at every corner (startup bench), and with RSTB released at
-3 us the modulator leaves reset 3.00 us after the ramp starts. The first 32
-cycles after the release are settling cycles. RSTB also restarts the
-modulator after an overload.
+RST is asserted while RSTB is low and is also held by the power-good
+detector, which releases it for the last time once the bias current is above
+about 70 % of its final value. During a supply ramp as fast as 1 us it can
+release and assert RST again before then, so RSTB must be held low until the
+supply is up wherever a single clean release matters. While RST is asserted,
+each integrator's summing nodes are held at VCMX and its outputs are shorted
+together, so the modulator starts from a zero state. The bias reaches 90 %
+of its final current within the 1 us supply ramp at every corner (startup
+bench), and with RSTB released at 3 us the modulator leaves reset 3.00 us
+after the ramp starts. The first 32 cycles after the release are settling
+cycles. RSTB also restarts the modulator after an overload.
 
 ## 8. Layout of integ1
 
