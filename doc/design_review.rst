@@ -234,7 +234,7 @@ against the design as built, by the run named in its last column.
        and the fit without the local paths moved to ``make fits``
      - the README's CPU table from a fresh clone: 139 CPU-minutes on
        fd49ebd (336 on 93d376d) before the model bench, 156 on 60274b2 with
-       it, and 149.9 to 171.5 in three runs from 8ef8e22 after cmfb1's change,
+       it, and 149.9 to 258.6 in four runs from 8ef8e22 after cmfb1's change,
        so the budget is not held reliably and stands as ci_cpu_time
    * - 18
      - The whole-modulator transient stopped with "Timestep too small" at
@@ -284,7 +284,7 @@ against the design as built, by the run named in its last column.
        measured once the extraction exists
      - the README's CPU table from a fresh clone: 139 CPU-minutes on
        fd49ebd (336 on 93d376d) before the model bench, 156 on 60274b2 with
-       it, and 149.9 to 171.5 in three runs from 8ef8e22 after cmfb1's change,
+       it, and 149.9 to 258.6 in four runs from 8ef8e22 after cmfb1's change,
        so the budget is not held reliably and stands as ci_cpu_time
    * - 23
      - The settle row of an analog configuration cannot pass while its bench

@@ -378,18 +378,22 @@ Since ota1's input pair grew, its fault leaves the gain at ss_cold at
 Each bench's run time below was read from its run folders (first file
 written to last file closed) in the `signoff run` of `.ci/run` on a fresh
 clone of commit 8ef8e22 with an empty HOME, with eight runs sharing the
-eight cores of the CI host and no other work. The whole of `.ci/run` took
-23 minutes and 149.9 CPU-minutes (user time of `time bash .ci/run`). A
-second fresh-clone run, of ba9cafb (8ef8e22 with only documents and data
-changed), took 163.1 CPU-minutes, and a third, of 8c5b1c9 (also a test and two
-Makefile targets outside CI changed), took 171.5, both with the same verdicts
-and figures, so the 150 CPU-minutes that a 2-core host allows is not held reliably and the
-figure stands as row ci_cpu_time in `signoff/pending`. The spread between
-runs of one circuit has reached 24 CPU-minutes.
-Earlier fresh-clone runs took 157 (44e83c3) and 156 (60274b2)
-CPU-minutes, and 139 (fd49ebd) and 115 (83b0cae) before the model bench.
-All three runs ended `SIGNOFF PASS` for harsigma.toml and integ1.toml, with 217
-tests passed.
+eight cores of the CI host and no other work. The whole of `.ci/run` took 23
+minutes and 149.9 CPU-minutes (user time of `time bash .ci/run`). A second
+fresh-clone run, of ba9cafb (8ef8e22 with only documents and data changed),
+took 163.1 CPU-minutes, and a third, of 8c5b1c9 (also a test and two
+Makefile targets outside CI changed), took 171.5. A fourth, of dfdbb69
+(documents only), took 258.6 CPU-minutes and 38 minutes. In it every bench's
+runs took 1.6 to 1.9 times as long as in the run of 8ef8e22 (longest
+modulator run 1442 s against 895 s, longest pole run 270 s against 150 s),
+with the same verdicts and the same worst figure in every row. The 150
+CPU-minutes that a 2-core host allows is therefore not held reliably, and
+258.6 CPU-minutes on 2 cores would exceed the 120-minute limit. The figure
+stands as row ci_cpu_time in `signoff/pending`. The spread between runs of
+one circuit has reached 109 CPU-minutes. Earlier fresh-clone runs took 157
+(44e83c3) and 156 (60274b2) CPU-minutes, and 139 (fd49ebd) and 115 (83b0cae)
+before the model bench. All four runs ended `SIGNOFF PASS` for harsigma.toml
+and integ1.toml, with 217 tests passed.
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
